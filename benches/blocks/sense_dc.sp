@@ -1,0 +1,106 @@
+sense cell dc figures
+
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+ibias vddb ibias 10u
+vref refs 0 0.8
+rref refs ref 50
+vp inps 0 dc 0.801875 pwl(0 0.8 1u 0.8 1.01u 0.81875)
+vn inns 0 dc 0.798125 pwl(0 0.8 1u 0.8 1.01u 0.78125)
+rp inps inp 100
+rn inns inn 100
+ix 0 xs 0
+cout out 0 2p
+
+xdut vdd 0 inp inn ref out xs xs ibias ironshunt_sense
+
+.control
+set vsa = 0.00375
+set vsb = 0.03375
+
+* two-point gain and offset at each common mode
+foreach cm 0.8 1.1
+  let vpa = $cm + $vsa/2
+  let vna = $cm - $vsa/2
+  alter vp dc = $&vpa
+  alter vn dc = $&vna
+  op
+  let t_oa = v(out)-v(ref)
+  set oa = $&t_oa
+  let t_xa = v(xs)-v(ref)
+  set xa = $&t_xa
+  let t_iza = @r.xdut.xrl0.rbody[i]
+  set iza = $&t_iza
+  let t_ixa = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  set ixa = $&t_ixa
+  let t_tail = @m.xdut.xdvcc.xmtyc.msky130_fd_pr__nfet_01v8_lvt[id]
+  set taila = $&t_tail
+  let vpb = $cm + $vsb/2
+  let vnb = $cm - $vsb/2
+  alter vp dc = $&vpb
+  alter vn dc = $&vnb
+  op
+  let ob = v(out)-v(ref)
+  let xb = v(xs)-v(ref)
+  let izb = @r.xdut.xrl0.rbody[i]
+  let ixb = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  let gain = (ob - $oa)/($vsb - $vsa)
+  let vos = ($oa/gain - $vsa)*1000
+  let alpha = (xb - $xa)/($vsb - $vsa)
+  let beta = (izb - $iza)/(ixb - $ixa)
+  let ratio = gain/(alpha*beta)
+  let rg = xb/ixb
+  let tailua = $taila*1e6
+  echo "at vcm $cm V"
+  echo "gain_vv = $&gain"
+  echo "vos_mv = $&vos"
+  echo "alpha = $&alpha"
+  echo "beta = $&beta"
+  echo "r_ratio = $&ratio"
+  echo "rg_ohm = $&rg"
+  echo "tail_y_ua = $&tailua"
+end
+
+* r_x at the xs port, 1 uA step at zero and full scale
+set cmv = 0.95
+foreach vs 0 0.0375
+  let vpa = $cmv + $vs/2
+  let vna = $cmv - $vs/2
+  alter vp dc = $&vpa
+  alter vn dc = $&vna
+  alter ix dc = 0
+  op
+  let t_xa = v(xs)-v(ref)
+  set xa = $&t_xa
+  let t_ida = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  set ida = $&t_ida
+  alter ix dc = 1u
+  op
+  let dx = v(xs)-v(ref) - $xa
+  let di = 1u - (@r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i] - $ida)
+  let rx = dx/di
+  echo "at vs $vs V"
+  echo "rx_ohm = $&rx"
+end
+alter ix dc = 0
+
+* operating point at full scale, vcm 0.8
+alter vp dc = 0.81875
+alter vn dc = 0.78125
+op
+echo "nodes: ibias $&v(ibias) f1 $&v(xdut.xdvcc.f1) f2 $&v(xdut.xdvcc.f2) m $&v(xdut.xdvcc.m) m1 $&v(xdut.xdvcc.m1) b $&v(xdut.xdvcc.b) ty1 $&v(xdut.xdvcc.ty1) ty $&v(xdut.xdvcc.ty) tx $&v(xdut.xdvcc.tx) xp $&v(xdut.xdvcc.xp) zp $&v(xdut.xdvcc.zp) xn $&v(xdut.xdvcc.xn) zn $&v(xdut.xdvcc.zn) xs $&v(xs) out $&v(out)"
+echo "bias: vbf $&v(xdut.xdvcc.vbf) vbx $&v(xdut.xdvcc.vbx) vbfc $&v(xdut.xdvcc.vbfc) vbnc $&v(xdut.xdvcc.vbnc) vbt $&v(xdut.xdvcc.vbt) pc $&v(xdut.xdvcc.pc)"
+show m : id vgs vds vth vdsat gm gds
+
+* supply current from a transient, zero then full scale at vcm 0.8
+alter vp dc = 0.8
+alter vn dc = 0.8
+tran 10n 2u
+meas tran idd0 avg i(vdd) from=0.8u to=1u
+meas tran idd1 avg i(vdd) from=1.8u to=2u
+let idd_zero_ua = -idd0*1e6
+let idd_full_ua = -idd1*1e6
+echo "idd_zero_ua = $&idd_zero_ua"
+echo "idd_full_ua = $&idd_full_ua"
+.endc
+.end

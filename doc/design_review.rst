@@ -1,0 +1,115 @@
+Design review
+=============
+
+The architecture was reviewed before circuit work by reviewers who had only the specification
+and the plan, and again later from the same two documents. Each finding below was worked by hand
+from the plan, and the plan was corrected for it. The last column names the bench, row or test
+that covers the finding, and says plainly where that part is not built yet. Every such part also
+stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Z- copies every current that OUT draws onto CF, so the OUT load adds to the MIM capacitor.
+       With 10 pF of MIM, 0.4 pF at CF and the 2 pF next-stage load, f_c is 1.28 MHz at tt and
+       1.05 MHz at ss_cold.
+     - blocker
+     - C_eff counts the OUT node and its load. The MIM array is sized for C_eff near 10.4 pF and
+       the datasheet states the 2 pF load as a condition.
+     - ``ac`` bench with 2 pF on OUT at every corner (row ``bandwidth``). The run at 0, 2 and
+       4 pF against the model's cutoff is not built yet (pending ``model``).
+   * - 2
+     - res_high_po has a positive temperature coefficient, so the crossings that the locked
+       corners leave out (res high at 105 C, res low at -20 C) reach the bandwidth limits.
+     - major
+     - The capacitance that does not follow the MIM corner narrows the spread. The crossings are
+       run outside CI and a miss is mended or listed.
+     - Not run yet (pending ``crossings``).
+   * - 3
+     - With the pair bodies at VSS the slope factor of the Y1/Y2 pair moves with common mode and
+       alpha rises 1.4 to 1.9% from 0.8 to 1.1 V.
+     - major
+     - Each sense pair has its body tied to its common source (isolated p-well), and the Y1/Y2
+       tail is a long device.
+     - ``gain`` bench at 0.8 and 1.1 V (rows ``gain`` and ``gain_mismatch``). The block bench of
+       alpha at 0.8, 0.95 and 1.1 V comes with the model (pending ``model``).
+   * - 4
+     - At DC the integrator forces the filter's Z- current to zero, so the Z- copy mismatch
+       I_os refers to the input as R_G I_os, not as a voltage offset over 8.
+     - major
+     - The budget carries R_G sigma(I_os) at 0.12 mV (I_os at most 100 nA sigma).
+     - ``offset`` bench with mismatch at both common modes (rows ``offset``, ``cmrr``). Printing
+       the Z- current at zero input beside the offset needs the model's block bench (pending
+       ``model``).
+   * - 5
+     - The output-stage transconductance sets both R_X and the Z+ copy error, so their product
+       fixes the copy term at sigma(dV_T) / (sqrt(2) A1) whatever the quiescent current.
+     - major
+     - The sense input stage has at least 60 dB of gain.
+     - ``offset`` and ``gain`` benches. The block bench of R_X at 0, 3 and 27 uA comes with the
+       model (pending ``model``).
+   * - 6
+     - With zero bias current R still ties OUT to REF, so a channel that never starts reads
+       0.800 V at zero input and a start-up bench at zero input passes it.
+     - major
+     - The ramps run with 30 mV at the input, and no figure is printed unless the settled OUT lies
+       inside the gain and offset limits of 0.8 V + 8 V_S.
+     - ``startup`` bench (row ``startup``) and the unit tests of the start-up measurement. The
+       planted start-up fault is not built yet (pending ``fault_startup``).
+   * - 7
+     - Broken at OUTFB, the filter loop keeps its capacitor path closed, so the return ratio
+       crosses 0 dB twice and a reading at the first crossing passes a follower with 3 degrees.
+     - major
+     - The margin is read at the highest falling 0 dB crossing, with the gain margin beside it.
+     - ``loop_filter`` (row ``pm_filter``) and the unit tests of the margin measurement, with
+       two crossings in both orders.
+   * - 8
+     - Two pairs of 950 um2 a device give 0.35 mV sigma alone, above the 1.0 mV stretch goal.
+     - minor
+     - None in the first cut. Pairs of about 2000 um2 a device would reach it.
+     - Row ``offset_stretch``, printed by every run.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The gain row runs without mismatch, and the Z+ copy and tail mismatch give a gain spread
+       near 1.6% at 3 sigma on top of the 1.45% already budgeted.
+     - major
+     - A project row holds the gain with fixed-seed mismatch to the same window. The model's
+       sigmas of alpha, beta and R/R_G come with the model.
+     - Row ``gain_mismatch`` (30 samples, every corner). Model terms pending (``model``).
+   * - 2
+     - Poles of the follower and the Z- path lie inside the integrator loop, so a 20 MHz pole
+       moves f_c by about 6% rather than under 1%.
+     - major
+     - The filter's inner poles are kept high and f_c is set from the simulated response, not
+       from R C_eff alone.
+     - ``ac`` bench at every corner. The crossings run is pending (``crossings``).
+   * - 3
+     - Broken at OUTFB alone, the filter amplifier's margin reads 60 degrees where the whole loop
+       has 45, because the capacitor path acts as local feedback.
+     - major
+     - The first-stage output is brought out of the filter DVCC as DRIVE and DRIVEFB, joined at
+       the top level, and the loop is also broken there.
+     - ``loop_filter`` prints the margin at both breaks, at zero and full scale, and every
+       reading is held to the row ``pm_filter``.

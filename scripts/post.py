@@ -1,0 +1,127 @@
+"""Prints a bench's figures from the data files that its deck wrote in $SIGNOFF_DIR."""
+
+import argparse
+import glob
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import measure  # noqa: E402
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder or not os.path.isdir(folder):
+        raise measure.MeasureError("SIGNOFF_DIR does not name the run folder")
+    return folder
+
+
+def probe_run(path):
+    table = measure.read_table(path)
+    return table["frequency"], (table["vre"] + 1j * table["vim"], table["ire"] + 1j * table["iim"])
+
+
+def loop(args):
+    folder = run_folder()
+    paths = sorted(glob.glob(os.path.join(folder, "loop_*_voltage.txt")))
+    if len(paths) != args.expect:
+        raise measure.MeasureError(f"found {len(paths)} probe runs, expected {args.expect}")
+    for path in paths:
+        label = os.path.basename(path)[len("loop_"):-len("_voltage.txt")]
+        frequency, voltage_run = probe_run(path)
+        other, current_run = probe_run(os.path.join(folder, f"loop_{label}_current.txt"))
+        if len(other) != len(frequency) or not np.allclose(other, frequency):
+            raise measure.MeasureError(f"the two runs of {label} differ in frequency")
+        ratio = measure.tian_return_ratio(voltage_run, current_run)
+        result = measure.phase_margin(frequency, ratio)
+        print(f"pm_{label}_deg = {result['pm_deg']:.3f}")
+        print(f"crossing_{label}_mhz = {result['crossing_hz'] / 1e6:.4f}")
+        if result["gm_db"] is not None:
+            print(f"gm_{label}_db = {result['gm_db']:.3f}")
+        print(f"pm_deg = {result['pm_deg']:.3f}")
+
+
+def step(args):
+    table = measure.read_table(os.path.join(run_folder(), "step.txt"))
+    output = table["v(out)"] - table["v(ref)"]
+    edges = args.edges + [table["time"][-1]]
+    for start, end in zip(edges, edges[1:]):
+        settle = measure.settling_time(table["time"], output, start, args.tolerance, end=end,
+                                       final_window=args.window)
+        print(f"settle_us = {settle * 1e6:.4f}")
+
+
+def function(args):
+    table = measure.read_table(os.path.join(run_folder(), "function.txt"))
+    shunt = table["v(inp)"] - table["v(inn)"]
+    output = table["v(out)"] - table["v(ref)"]
+    bounds = args.edges + [table["time"][-1]]
+    plateaus = list(zip(bounds, bounds[1:]))
+    worst, errors = measure.staircase_error(table["time"], shunt, output, args.gain, plateaus,
+                                            args.window)
+    for index, error in enumerate(errors):
+        print(f"error_step{index}_mv = {error * 1e3:.4f}")
+    print(f"error_mv = {abs(worst) * 1e3:.4f}")
+
+
+def startup(args):
+    for label, ramp_end in zip(args.labels, args.ramp_ends):
+        table = measure.read_table(os.path.join(run_folder(), f"startup_{label}.txt"))
+        output = table[f"v(out_{label})"] - table[f"v(ref_{label})"]
+        low, high = measure.output_window(args.shunt, args.gain_low, args.gain_high, args.offset)
+        settle, settled = measure.startup_time(table["time"], output, ramp_end, args.band,
+                                               args.window, low, high)
+        print(f"out_{label}_mv = {settled * 1e3:.3f}")
+        print(f"settle_{label}_us = {settle * 1e6:.4f}")
+        print(f"settle_us = {settle * 1e6:.4f}")
+
+
+def floats(text):
+    return [float(part) for part in text.split(",")]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    benches = parser.add_subparsers(dest="bench", required=True)
+
+    command = benches.add_parser("loop")
+    command.add_argument("--expect", type=int, required=True)
+    command.set_defaults(handler=loop)
+
+    command = benches.add_parser("step")
+    command.add_argument("--edges", type=floats, required=True)
+    command.add_argument("--tolerance", type=float, default=0.01)
+    command.add_argument("--window", type=float, required=True)
+    command.set_defaults(handler=step)
+
+    command = benches.add_parser("function")
+    command.add_argument("--edges", type=floats, required=True)
+    command.add_argument("--gain", type=float, default=8.0)
+    command.add_argument("--window", type=float, required=True)
+    command.set_defaults(handler=function)
+
+    command = benches.add_parser("startup")
+    command.add_argument("--labels", type=lambda text: text.split(","), required=True)
+    command.add_argument("--ramp-ends", type=floats, required=True)
+    command.add_argument("--shunt", type=float, required=True)
+    command.add_argument("--gain-low", type=float, default=7.84)
+    command.add_argument("--gain-high", type=float, default=8.16)
+    command.add_argument("--offset", type=float, default=2.0e-3)
+    command.add_argument("--band", type=float, default=3.0e-3)
+    command.add_argument("--window", type=float, required=True)
+    command.set_defaults(handler=startup)
+
+    args = parser.parse_args(argv)
+    try:
+        args.handler(args)
+    except (measure.MeasureError, KeyError) as error:
+        print(f"post {args.bench}: no figure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    np.seterr(all="raise")
+    sys.exit(main())

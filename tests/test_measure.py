@@ -1,0 +1,285 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import measure  # noqa: E402
+import post  # noqa: E402
+
+
+def bisect(function, low, high):
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if (function(low) > 0) == (function(middle) > 0):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+FREQUENCY = np.logspace(2, 10, 1601)
+
+
+# phase margin
+
+def two_pole(frequency, unity=1e7, pole=1e7):
+    s = 2j * np.pi * frequency
+    return 2 * np.pi * unity / (s * (1 + s / (2 * np.pi * pole)))
+
+
+def test_margin_of_two_pole_loop_matches_closed_form():
+    # unity gain at the second pole: |T| = 1 at w = 0.786 wu, margin 90 - atan(0.786)
+    result = measure.phase_margin(FREQUENCY, two_pole(FREQUENCY))
+    x = math.sqrt((math.sqrt(5) - 1) / 2)
+    assert result["pm_deg"] == pytest.approx(90 - math.degrees(math.atan(x)), abs=0.05)
+    assert result["crossing_hz"] == pytest.approx(1e7 * x, rel=1e-3)
+    assert result["gm_db"] is None
+
+
+def test_margin_of_unstable_loop_is_negative():
+    s = 2j * np.pi * FREQUENCY
+    ratio = 1e3 / (1 + s / 2e4) ** 3
+    result = measure.phase_margin(FREQUENCY, ratio)
+    assert result["pm_deg"] < 0
+    assert result["gm_db"] < 0
+
+
+def rising_then_falling(frequency):
+    # capacitor loop of the filter: rises through 0 dB near 1.5 MHz, falls near 40 MHz
+    s = 2j * np.pi * frequency
+    return (s / (2 * np.pi * 1.5e6)) / ((1 + s / (2 * np.pi * 0.3e6)) * (1 + s / (2 * np.pi * 8e6))
+                                       * (1 + s / (2 * np.pi * 60e6))) * 8
+
+
+def test_margin_is_read_at_the_highest_falling_crossing():
+    ratio = rising_then_falling(FREQUENCY)
+    crossing = bisect(lambda f: abs(rising_then_falling(np.array([f]))[0]) - 1, 5e6, 1e9)
+    value = rising_then_falling(np.array([crossing]))[0]
+    expected = 180 + math.degrees(np.angle(value))
+    result = measure.phase_margin(FREQUENCY, ratio)
+    assert result["crossing_hz"] == pytest.approx(crossing, rel=2e-3)
+    assert result["pm_deg"] == pytest.approx(expected, abs=0.2)
+
+
+def two_falling(frequency):
+    # falls through 0 dB near 0.86 MHz, climbs back on a 10 MHz resonance, falls again near 10.6 MHz
+    s = 2j * np.pi * frequency
+    resonance = 2 * np.pi * 1e7
+    return (3 / (1 + s / (2 * np.pi * 3e5))
+            * (s ** 2 + s * resonance / 0.5 + resonance ** 2)
+            / (s ** 2 + s * resonance / 10 + resonance ** 2))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_highest_of_two_falling_crossings_in_either_order(order):
+    ratio = two_falling(FREQUENCY)
+    gain = np.abs(ratio)
+    falls = np.nonzero((gain[:-1] >= 1) & (gain[1:] < 1))[0]
+    assert len(falls) == 2
+    result = measure.phase_margin(FREQUENCY[::order], ratio[::order])
+    assert result["crossings"] == 2
+    assert result["crossing_hz"] == pytest.approx(FREQUENCY[falls[-1]], rel=0.02)
+    assert result["crossing_hz"] > 1e7
+
+
+def test_loop_that_never_reaches_0_db_has_no_margin():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+
+
+def test_margin_rejects_a_dead_loop():
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(FREQUENCY, np.zeros(len(FREQUENCY)))
+
+
+# tian's probe
+
+def probe_runs(gain, output_impedance, input_admittance):
+    # driver output v_A = -H v_x + Z_o i; source from A (-) to x (+); current injected at x
+    denominator = 1 + gain + output_impedance * input_admittance
+    voltage_1 = 1 / denominator
+    current_1 = -input_admittance * voltage_1
+    voltage_2 = output_impedance / denominator
+    current_2 = 1 - input_admittance * voltage_2
+    return (voltage_1, current_1), (voltage_2, current_2)
+
+
+def test_tian_return_ratio_of_a_loaded_loop():
+    s = 2j * np.pi * FREQUENCY
+    gain = 200 / (1 + s / 1e5)
+    output_impedance = 1e3 + 0 * s
+    input_admittance = 1 / 3e3 + s * 1e-12
+    expected = gain / (1 + output_impedance * input_admittance)
+    ratio = measure.tian_return_ratio(*probe_runs(gain, output_impedance, input_admittance))
+    assert np.allclose(ratio, expected, rtol=1e-9)
+    assert ratio[0].real == pytest.approx(150, rel=1e-3)
+
+
+def test_tian_runs_in_the_wrong_order_do_not_give_the_loop():
+    gain = np.full(4, 10.0 + 0j)
+    runs = probe_runs(gain, np.full(4, 1e3 + 0j), np.full(4, 1e-3 + 0j))
+    swapped = measure.tian_return_ratio(runs[1], runs[0])
+    assert not np.allclose(swapped, 5.0)
+
+
+# settling
+
+def first_order_step(start, tau, height, length=20e-6, points=40001):
+    time = np.linspace(0, length, points)
+    signal = np.where(time < start, 0.0, height * (1 - np.exp(-(time - start) / tau)))
+    return time, signal + 0.1
+
+
+@pytest.mark.parametrize("height", [0.3, -0.3])
+def test_settling_of_a_first_order_step(height):
+    time, signal = first_order_step(2e-6, 100e-9, height)
+    settle = measure.settling_time(time, signal, 2e-6, 0.01)
+    assert settle == pytest.approx(100e-9 * math.log(100), rel=0.01)
+
+
+def test_settling_band_scales_with_tolerance():
+    time, signal = first_order_step(1e-6, 100e-9, 0.3)
+    loose = measure.settling_time(time, signal, 1e-6, 0.02)
+    tight = measure.settling_time(time, signal, 1e-6, 0.01)
+    assert tight - loose == pytest.approx(100e-9 * math.log(2), rel=0.02)
+
+
+def test_signal_still_moving_has_no_settling_time():
+    time, signal = first_order_step(2e-6, 10e-6, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, 2e-6, 0.01)
+
+
+def test_settling_needs_a_step_inside_the_record():
+    time, signal = first_order_step(2e-6, 100e-9, 0.3)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, signal, 30e-6, 0.01)
+
+
+# staircase
+
+def staircase(levels, gain, offset, step=2e-6, points=400):
+    time = np.concatenate([np.linspace(i * step, (i + 1) * step, points, endpoint=False)
+                           for i in range(len(levels))])
+    shunt = np.repeat(levels, points)
+    output = gain * (shunt + offset)
+    edges = [i * step for i in range(len(levels))]
+    return time, shunt, output, list(zip(edges, edges[1:] + [time[-1]]))
+
+
+@pytest.mark.parametrize("levels", [[0.0375, 0.005, 0.0], [0.0, 0.005, 0.0375]])
+def test_staircase_picks_the_worst_plateau_in_either_order(levels):
+    time, shunt, output, plateaus = staircase(levels, 8.16, 0.5e-3)
+    worst, errors = measure.staircase_error(time, shunt, output, 8.0, plateaus, 0.5e-6)
+    expected = [8.16 / 8 * (level + 0.5e-3) - level for level in levels]
+    assert errors == pytest.approx(expected, abs=1e-9)
+    assert worst == pytest.approx(8.16 / 8 * 0.038 - 0.0375, abs=1e-9)
+
+
+def test_staircase_keeps_the_sign_of_a_low_gain():
+    time, shunt, output, plateaus = staircase([0.0, 0.0375], 7.84, -0.2e-3)
+    worst, _ = measure.staircase_error(time, shunt, output, 8.0, plateaus, 0.5e-6)
+    assert worst == pytest.approx(7.84 / 8 * (0.0375 - 0.2e-3) - 0.0375, abs=1e-9)
+    assert worst < -0.9e-3
+
+
+def test_staircase_rejects_a_window_longer_than_a_plateau():
+    time, shunt, output, plateaus = staircase([0.0, 0.0375], 8.0, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.staircase_error(time, shunt, output, 8.0, plateaus, 5e-6)
+
+
+# start-up
+
+def ramped_output(final, settle_tau=1e-6, ramp_end=1e-6):
+    time = np.linspace(0, 60e-6, 60001)
+    output = np.where(time < ramp_end, 0.0, final * (1 - np.exp(-(time - ramp_end) / settle_tau)))
+    return time, output
+
+
+def test_startup_time_of_a_settling_output():
+    time, output = ramped_output(0.240)
+    low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
+    settle, settled = measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
+    assert settle == pytest.approx(1e-6 * math.log(240 / 3), rel=0.01)
+    assert settled == pytest.approx(0.240, rel=1e-4)
+
+
+def test_dead_bias_gives_no_startup_figure():
+    time, output = ramped_output(0.0)
+    low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
+
+
+def test_output_window_for_30_mv():
+    low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
+    assert low == pytest.approx(7.84 * 0.028)
+    assert high == pytest.approx(8.16 * 0.032)
+
+
+# data files and the post script
+
+def write_table(path, names, columns):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_read_table_fails_on_missing_and_garbled_files(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(out)\n0 1\n1e-9 nan\n2e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(garbled)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 1\n1 2\n2 3\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(headless)
+
+
+def write_probe(folder, label, gain):
+    runs = probe_runs(gain, np.full(len(FREQUENCY), 1e3 + 0j), np.full(len(FREQUENCY), 1e-4 + 0j))
+    for run, (voltage, current) in zip(("voltage", "current"), runs):
+        write_table(folder / f"loop_{label}_{run}.txt", ["frequency", "vre", "vim", "ire", "iim"],
+                    [FREQUENCY, voltage.real, voltage.imag, current.real, current.imag])
+
+
+def test_post_loop_prints_each_margin(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_probe(tmp_path, "zero", two_pole(FREQUENCY) * 1.1)
+    write_probe(tmp_path, "full", two_pole(FREQUENCY, unity=2e6) * 1.1)
+    assert post.main(["loop", "--expect", "2"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pm_zero_deg"]) == pytest.approx(51.8, abs=0.1)
+    assert float(printed["pm_full_deg"]) > 75
+
+
+def test_post_loop_fails_when_a_probe_file_is_missing(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_probe(tmp_path, "zero", two_pole(FREQUENCY))
+    assert post.main(["loop", "--expect", "2"]) == 1
+    write_probe(tmp_path, "full", two_pole(FREQUENCY))
+    (tmp_path / "loop_full_current.txt").unlink()
+    assert post.main(["loop", "--expect", "2"]) == 1
+
+
+def test_post_function_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["function", "--edges", "0,1e-6", "--window", "1e-7"]) == 1
+
+
+def test_post_function_prints_the_worst_error(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, shunt, output, plateaus = staircase([0.0, 0.0375, 0.02], 8.08, 0.3e-3)
+    reference = np.full(len(time), 0.8)
+    write_table(tmp_path / "function.txt", ["time", "v(inp)", "v(inn)", "v(out)", "v(ref)"],
+                [time, 0.95 + shunt / 2, 0.95 - shunt / 2, reference + output, reference])
+    assert post.main(["function", "--edges", "0,2e-6,4e-6", "--window", "5e-7"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["error_mv"]) == pytest.approx((8.08 / 8 * 0.0378 - 0.0375) * 1e3, abs=1e-4)
