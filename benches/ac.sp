@@ -15,11 +15,14 @@ let dc_db = level[0]
 let edge = dc_db - 3
 meas ac f3db when level = edge fall = last
 meas ac peak max level
+meas ac level_6mhz find level at = 6meg
 let f3db_mhz = f3db / 1e6
 let gain_dc_vv = mag(response[0])
 let peaking_db = peak - dc_db
 echo "gain_dc_vv = $&gain_dc_vv"
+let stopband_6mhz_db = dc_db - level_6mhz
 echo "peaking_db = $&peaking_db"
+echo "stopband_6mhz_db = $&stopband_6mhz_db"
 echo "f3db_mhz = $&f3db_mhz"
 .endc
 .end

@@ -35,3 +35,30 @@ Start-up bench passing a bias that never settles
 The first bias start-up bench ended its record 20 us after the 1 ms ramp, so an output that never
 settled read exactly 20 us and met a 20 us limit. Fix: the record runs 40 us past the ramp, and the
 channel's start-up measurement refuses a figure when the output still moves in its final window.
+
+Sense DVCC with a mirror-loaded first stage
+-------------------------------------------
+
+A sense DVCC with PMOS current-mirror loads on both lvt pairs and a single mirror-loaded stage
+reached about 38 dB of first-stage gain, because nfet_01v8_lvt at L = 5 um gives gm/gds of about
+180. R_X = 1 / (A1 g_X) then costs several percent of gain. A two-stage Miller version put its
+second pole at 2 to 4 MHz, because the large Z+ copy devices hung their gates on a signal node.
+Fix: the first cut uses a folded cascode into an NMOS mirror (67 to 70 dB at tt) and a class-A X
+stage whose signal device is a small nfet_01v8, with the large PMOS source and its Z+ copy on a
+bias line.
+
+Sense DVCC with a cascoded PMOS mirror and a class-AB follower
+--------------------------------------------------------------
+
+A second sense DVCC kept the lvt pairs and gave them NMOS cascodes biased from each pair's tail,
+a low-voltage cascoded pfet_01v8_lvt mirror load, and a Monticelli class-AB follower with small
+output and Z+ copy devices at 9 uA quiescent. It met gain, R_X and A1 at tt and ss_cold and cut
+the alpha drift over common mode to 0.05%, but failed in two ways. At ff_hot the pfet_01v8_lvt
+threshold falls to about 0.21 V, the plain diode that biases the mirror cascodes does not track it,
+both cascodes enter triode, A1 falls to 35 dB and the gain to 7.73. With mismatch, each mirror
+device carries half the current of both pairs, so the mirror adds about 0.5 mV sigma and the
+offset reached 2.32 mV (|mean| + 3 sigma, 30 samples, tt). Cause: one PMOS gate drop, a PMOS
+cascode and the class-AB P gate share the mirror node, which the headroom at 1.62 V and at
+105 C does not allow. Not mended: the product keeps the first cut, and the structure that the
+specification names stays open (``sense_structure`` in the pending list). A tracking cascode bias
+from a replica of the mirror device, and current bleeding in the mirror, are the next steps.

@@ -32,4 +32,10 @@ XMS1C VS VN VS2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1
 XMS2 VS VN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ outruns the pull-up
 XMS3 VP VS VN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injector
 
+* wire estimates
+cwn VN VSS 15f
+cwp VP VSS 20f
+cwd VD VSS 10f
+cws VS VSS 5f
+
 .ends ironshunt_bias

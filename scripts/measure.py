@@ -9,6 +9,14 @@ class MeasureError(Exception):
     """The data cannot give the figure; the bench must not print one."""
 
 
+class BelowUnity(MeasureError):
+    """The return ratio stays below 0 dB at every frequency, so it has no crossing."""
+
+    def __init__(self, peak_db):
+        super().__init__(f"the return ratio never reaches 0 dB (peak {peak_db:.2f} dB)")
+        self.peak_db = peak_db
+
+
 def read_table(path):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
@@ -85,6 +93,8 @@ def phase_margin(frequency, loop_gain):
         raise MeasureError("the return ratio is zero somewhere, so the loop is open")
     gain_db = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    if np.all(gain_db < 0):
+        raise BelowUnity(float(np.max(gain_db)))
     falling = [cross for cross in _crossings(frequency, gain_db, 0.0, log_x=True) if cross[1] < 0]
     if not falling:
         raise MeasureError("the return ratio never falls through 0 dB")

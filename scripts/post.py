@@ -28,6 +28,7 @@ def loop(args):
     paths = sorted(glob.glob(os.path.join(folder, "loop_*_voltage.txt")))
     if len(paths) != args.expect:
         raise measure.MeasureError(f"found {len(paths)} probe runs, expected {args.expect}")
+    margins = 0
     for path in paths:
         label = os.path.basename(path)[len("loop_"):-len("_voltage.txt")]
         frequency, voltage_run = probe_run(path)
@@ -35,12 +36,23 @@ def loop(args):
         if len(other) != len(frequency) or not np.allclose(other, frequency):
             raise measure.MeasureError(f"the two runs of {label} differ in frequency")
         ratio = measure.tian_return_ratio(voltage_run, current_run)
-        result = measure.phase_margin(frequency, ratio)
+        try:
+            result = measure.phase_margin(frequency, ratio)
+        except measure.BelowUnity as below:
+            if not any(label.startswith(prefix) for prefix in args.below_unity):
+                raise
+            print(f"peak_{label}_db = {below.peak_db:.3f}")
+            print(f"post loop: {label} never reaches 0 dB, so it has no margin to read",
+                  file=sys.stderr)
+            continue
+        margins += 1
         print(f"pm_{label}_deg = {result['pm_deg']:.3f}")
         print(f"crossing_{label}_mhz = {result['crossing_hz'] / 1e6:.4f}")
         if result["gm_db"] is not None:
             print(f"gm_{label}_db = {result['gm_db']:.3f}")
         print(f"pm_deg = {result['pm_deg']:.3f}")
+    if margins == 0:
+        raise measure.MeasureError("no break gave a margin")
 
 
 def step(args):
@@ -88,6 +100,8 @@ def main(argv=None):
 
     command = benches.add_parser("loop")
     command.add_argument("--expect", type=int, required=True)
+    command.add_argument("--below-unity", action="append", default=[],
+                         help="label prefix of a break whose return ratio may stay under 0 dB")
     command.set_defaults(handler=loop)
 
     command = benches.add_parser("step")

@@ -86,8 +86,9 @@ def test_highest_of_two_falling_crossings_in_either_order(order):
 
 
 def test_loop_that_never_reaches_0_db_has_no_margin():
-    with pytest.raises(measure.MeasureError):
+    with pytest.raises(measure.BelowUnity) as caught:
         measure.phase_margin(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+    assert caught.value.peak_db == pytest.approx(20 * math.log10(0.5), abs=0.01)
 
 
 def test_margin_rejects_a_dead_loop():
@@ -283,3 +284,21 @@ def test_post_function_prints_the_worst_error(tmp_path, monkeypatch, capsys):
     assert post.main(["function", "--edges", "0,2e-6,4e-6", "--window", "5e-7"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["error_mv"]) == pytest.approx((8.08 / 8 * 0.0378 - 0.0375) * 1e3, abs=1e-4)
+
+
+def test_post_loop_allows_a_named_break_below_unity(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_probe(tmp_path, "outfb_zero", 0.5 / (1 + 1j * FREQUENCY / 1e6) * 1.1)
+    write_probe(tmp_path, "drive_zero", two_pole(FREQUENCY) * 1.1)
+    assert post.main(["loop", "--expect", "2"]) == 1
+    assert post.main(["loop", "--expect", "2", "--below-unity", "outfb"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert "pm_outfb_zero_deg" not in printed
+    assert float(printed["peak_outfb_zero_db"]) == pytest.approx(-6.02, abs=0.05)
+    assert float(printed["pm_deg"]) == pytest.approx(51.8, abs=0.1)
+
+
+def test_post_loop_fails_when_no_break_gives_a_margin(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_probe(tmp_path, "outfb_zero", 0.5 / (1 + 1j * FREQUENCY / 1e6) * 1.1)
+    assert post.main(["loop", "--expect", "1", "--below-unity", "outfb"]) == 1
