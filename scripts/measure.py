@@ -188,8 +188,10 @@ def staircase_error(time, shunt, output, gain, plateaus, window):
 def startup_time(time, output, ramp_end, band, window, low, high):
     """Time from ramp_end until output stays within band of its settled value.
 
-    The settled value is the mean over the last window seconds, and must lie within
-    low..high, or no figure is given.
+    The settled value is the mean over the last window seconds. Where it lies outside
+    low..high, the output never reached a proper value in the record, so the time given is
+    the whole record after ramp_end, a lower bound that fails any limit shorter than it.
+    Returns the time, the settled value and whether that value was proper.
     """
     time, output = _sorted_by(time, output)
     if not time[0] <= ramp_end < time[-1] - window:
@@ -197,16 +199,16 @@ def startup_time(time, output, ramp_end, band, window, low, high):
     tail = time >= time[-1] - window
     settled = float(np.mean(output[tail]))
     if not low <= settled <= high:
-        raise MeasureError(f"settled output {settled:.6g} V lies outside {low:.6g}..{high:.6g} V")
+        return float(time[-1] - ramp_end), settled, False
     after = time >= ramp_end
     t_after, v_after = time[after], output[after]
     outside = np.abs(v_after - settled) > band
     if not outside.any():
-        return 0.0, settled
+        return 0.0, settled, True
     last = int(np.nonzero(outside)[0][-1])
     if t_after[last] >= time[-1] - window:
-        raise MeasureError("the output still moves in the settled window")
-    return float(t_after[last + 1] - ramp_end), settled
+        return float(time[-1] - ramp_end), settled, False
+    return float(t_after[last + 1] - ramp_end), settled, True
 
 
 def output_window(shunt, gain_low, gain_high, offset):

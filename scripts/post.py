@@ -83,8 +83,12 @@ def startup(args):
         table = measure.read_table(os.path.join(run_folder(), f"startup_{label}.txt"))
         output = table[f"v(out_{label})"] - table[f"v(ref_{label})"]
         low, high = measure.output_window(args.shunt, args.gain_low, args.gain_high, args.offset)
-        settle, settled = measure.startup_time(table["time"], output, ramp_end, args.band,
-                                               args.window, low, high)
+        settle, settled, proper = measure.startup_time(table["time"], output, ramp_end,
+                                                       args.band, args.window, low, high)
+        if not proper:
+            print(f"post startup: {label}: OUT did not settle to {low * 1e3:.1f}..{high * 1e3:.1f} mV "
+                  f"above REF, so the time printed is the whole record after the ramp",
+                  file=sys.stderr)
         print(f"out_{label}_mv = {settled * 1e3:.3f}")
         print(f"settle_{label}_us = {settle * 1e6:.4f}")
         print(f"settle_us = {settle * 1e6:.4f}")

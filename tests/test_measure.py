@@ -204,16 +204,34 @@ def ramped_output(final, settle_tau=1e-6, ramp_end=1e-6):
 def test_startup_time_of_a_settling_output():
     time, output = ramped_output(0.240)
     low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
-    settle, settled = measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
+    settle, settled, proper = measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
     assert settle == pytest.approx(1e-6 * math.log(240 / 3), rel=0.01)
     assert settled == pytest.approx(0.240, rel=1e-4)
+    assert proper
 
 
-def test_dead_bias_gives_no_startup_figure():
-    time, output = ramped_output(0.0)
+@pytest.mark.parametrize("final", [0.0, 0.300])
+def test_startup_outside_the_window_reads_the_whole_record(final):
+    # a dead bias leaves OUT at REF; a wrong gain settles too high; neither may pass
+    time, output = ramped_output(final)
     low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
+    settle, _, proper = measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
+    assert not proper
+    assert settle == pytest.approx(59e-6)
+
+
+def test_startup_still_moving_at_the_end_reads_the_whole_record():
+    time, output = ramped_output(0.240, settle_tau=40e-6)
+    low, high = measure.output_window(0.030, 7.84, 8.16, 2e-3)
+    settle, _, proper = measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, 0.5)
+    assert not proper
+    assert settle == pytest.approx(59e-6)
+
+
+def test_startup_needs_a_record_past_the_window():
+    time, output = ramped_output(0.240)
     with pytest.raises(measure.MeasureError):
-        measure.startup_time(time, output, 1e-6, 3e-3, 5e-6, low, high)
+        measure.startup_time(time, output, 58e-6, 3e-3, 5e-6, 0.2, 0.3)
 
 
 def test_output_window_for_30_mv():
