@@ -1,0 +1,106 @@
+import glob
+import os
+import re
+
+import pytest
+
+ROOT = os.path.join(os.path.dirname(__file__), "..")
+KIT_DEVICES = {
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+}
+MOS = {name for name in KIT_DEVICES if "fet" in name}
+WIRE_LIMIT = 100e-15
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def value(text):
+    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]*)", text)
+    if not match:
+        raise ValueError(f"not a value: {text}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    return float(match.group(1)) * scale[match.group(2).lower()[:1]]
+
+
+def problems(text):
+    """What keeps a cell file from being kit devices and estimated wire capacitors."""
+    found = []
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", text, flags=re.M | re.I))
+    for line in logical_lines(text):
+        fields = line.split()
+        name = fields[0].lower()
+        if name.startswith("."):
+            if name not in (".subckt", ".ends", ".include"):
+                found.append(f"control line {fields[0]}")
+            continue
+        if name.startswith("c"):
+            if len(fields) != 4 or value(fields[3]) > WIRE_LIMIT:
+                found.append(f"{fields[0]} is more than a wire estimate")
+            continue
+        if not name.startswith("x"):
+            found.append(f"{fields[0]} is not a kit device or a subcircuit")
+            continue
+        nodes = [field for field in fields[1:] if "=" not in field]
+        parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+        model = nodes[-1]
+        if model in MOS:
+            missing = {"ad", "as", "pd", "ps", "w", "l"} - parameters.keys()
+            if missing:
+                found.append(f"{fields[0]} lacks {' '.join(sorted(missing))}")
+        elif model in KIT_DEVICES:
+            pass
+        elif model in defined or model.startswith("ironshunt_"):
+            if "m" in parameters:
+                found.append(f"{fields[0]} puts m= on a subcircuit of its own")
+        else:
+            found.append(f"{fields[0]} uses {model}, which is no kit device of this project")
+    return found
+
+
+def cell_text(path):
+    text = open(path).read()
+    for include in re.findall(r"^\.include\s+(\S+)", text, flags=re.M | re.I):
+        text += "\n" + open(os.path.join(ROOT, include)).read()
+    return text
+
+
+@pytest.mark.parametrize("path", sorted(glob.glob(os.path.join(ROOT, "ip", "*.spice"))),
+                         ids=os.path.basename)
+def test_cells_are_kit_devices_and_wire_estimates(path):
+    assert problems(cell_text(path)) == []
+
+
+def test_every_cell_has_wire_estimates():
+    for name in ("ironshunt_bias", "ironshunt_dvcc_sense", "ironshunt_dvcc_filter"):
+        text = open(os.path.join(ROOT, "ip", f"{name}.spice")).read()
+        assert re.search(r"^c\S+\s+\S+\s+\S+\s+[0-9.]+f", text, flags=re.M | re.I), name
+
+
+@pytest.mark.parametrize("line, complaint", [
+    ("e1 a 0 b 0 10", "not a kit device"),
+    ("xm1 d g s b nokit__nfet w=1 l=1 ad=1 as=1 pd=1 ps=1", "no kit device"),
+    ("xm1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=1", "lacks ad as pd ps"),
+    ("xa a b ironshunt_dvcc_sense m=2", "m= on a subcircuit"),
+    ("c1 a 0 2p", "more than a wire estimate"),
+])
+def test_checker_finds_each_slip(line, complaint):
+    found = problems(f".subckt probe a b\n{line}\n.ends probe\n")
+    assert len(found) == 1 and complaint in found[0]
+
+
+def test_checker_passes_a_clean_cell():
+    text = (".subckt probe a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29\n"
+            "+ pd=2.58 ps=2.58 $ unit\nc1 a 0 20f\n.ends probe\n")
+    assert problems(text) == []

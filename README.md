@@ -1,0 +1,98 @@
+# ironshunt
+
+ironshunt is a rail-current sense front end in SKY130 for the power-capping loop of an
+accelerator SoC. It reads the voltage V_S across an off-chip shunt (0 to 37.5 mV, common mode
+0.8 to 1.1 V) and delivers V(OUT) = V(REF) + 8 V_S, lowpass filtered at 1.59 MHz, from one supply
+of 1.62 to 1.98 V over -20 to 105 C. Two differential-difference current conveyors (DVCCs), a
+constant-gm bias with start-up, and matched res_high_po and cap_mim_m3_1 devices make the
+channel. The filter is the grounded-capacitor DVCC lowpass of "DVCC-Based First-Order Filter with
+Grounded Capacitor" (Section II, Fig. 2), driven in Norton form by the sense DVCC's Z+ current in
+parallel with the shared 10 kOhm resistor, so the sense load and the filter resistor are one.
+
+## Block diagram
+
+```
+             +------------------ ironshunt_sense ------------------+
+  INP ---Y1--|  sense DVCC  X ---+-- XS            Z+ --------------+------------- OUT
+  INN ---Y2--|  (lvt pairs,      |                                  |          |
+             |   folded          R_G 1.25k                         R 10k       |
+  REF -------|--ref cascode)     |                                  |          |
+             +------------------+-------------- REF ---------------+          |
+                                                                              |
+             +------------------ ironshunt_filter -----------------+          |
+             |  filter DVCC  Y1 -- CF --+-- Z-        X -----------|----------+
+  REF -------|--Y2, ref          10k lead, 4.1p MIM                |
+             +--------------------------+---- VSS -----------------+
+  ironshunt_bias (constant-gm, start-up) --- IB_SENSE, IB_FILTER --> both DVCCs
+```
+
+| Cell | File | Ports |
+|---|---|---|
+| ironshunt_bias | ip/ironshunt_bias.spice | VDD VSS IB_SENSE IB_FILTER |
+| ironshunt_sense | ip/ironshunt_sense.spice (with ip/ironshunt_dvcc_sense.spice) | VDD VSS INP INN REF OUT XS XFB IBIAS |
+| ironshunt_filter | ip/ironshunt_filter.spice (with ip/ironshunt_dvcc_filter.spice) | VDD VSS REF OUT OUTFB CF DRIVE DRIVEFB IBIAS |
+| ironshunt | ip/ironshunt.spice | VDD VSS INP INN REF OUT |
+
+XS and XFB, OUT and OUTFB, and DRIVE and DRIVEFB (the filter's first-stage output) are joined
+only in the top level, so that a testbench can break each amplifier loop there.
+
+## Results
+
+Each row of the specification's locked limits and of the project's own configuration is below,
+with its worst figure over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V and -20 C with
+res and cap high, ff_hot at 1.98 V and 105 C with res and cap low) and 30 fixed-seed mismatch
+samples where the row asks for them. Nothing is drawn yet, so every figure comes from the
+transistor schematic with estimated wire capacitors. Kind models checks neither the corners
+nor the netlists: the corner headers of each run deck (process, res, cap, supply and
+temperature) were read for one run of each bench, and `tests/test_netlists.py` holds every cell
+to kit devices and wire estimates. Rows that are not met stand in `signoff/pending`.
+
+<!-- results: begin, written by scripts/results_table.py -->
+Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| gain | at least 7.84, at most 8.16 | 7.9229 | V/V | ff_hot | met on the schematic |
+| offset | at least -2, at most 2 | 1.912 | mV | ss_cold vcm=0.8, 3sigma of 30 samples | met on the schematic |
+| offset_stretch | at least -1, at most 1 | 1.912 | mV | ss_cold vcm=0.8, 3sigma of 30 samples | missed on the schematic (stretch) |
+| bandwidth | at least 1.19, at most 1.99 | 1.2558 | MHz | ss_cold | met on the schematic |
+| cmrr | at least 60 | 90.853 | dB | ss_cold sample 4 | met on the schematic |
+| settling | at most 1 | 0.5198 | us | ss_cold | met on the schematic |
+| power | at most 1.5 | 0.66009 | mW | tt | met on the schematic |
+| model_gain | at most 0.3 | none | % | - | not measured |
+| noise | at most 60 | 35.606 | uV | ff_hot | met on the schematic (stretch) |
+| function_tt | at most 2.75 | 0.118 | mV | tt | met on the schematic |
+| function | at most 2.75 | 0.4149 | mV | ff_hot | met on the schematic |
+| startup | at most 20 | 5.7781 | us | ss_cold | met on the schematic |
+| pm_sense | at least 60 | 65.622 | deg | ss_cold | met on the schematic |
+| pm_filter | at least 60 | 64.457 | deg | ff_hot | met on the schematic |
+| gain_mismatch | at least 7.84, at most 8.16 | 7.8591 | V/V | ff_hot vcm=0.8, 3sigma of 30 samples | met on the schematic |
+| bias_startup | at most 20 | 1.5612 | us | ss_cold | met on the schematic |
+| bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
+<!-- results: end -->
+
+## Set-up and use
+
+The project needs these tools on PATH: ngspice, Magic, netgen, make, Python 3.11 or newer, the
+SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Only the
+last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`.
+
+| Command | What it does |
+|---|---|
+| `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, printing its figures. |
+| `make test` | Sets up the Python environment and runs the unit tests. |
+| `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and the planted faults (about 2 minutes on 8 cores). |
+
+`.ci/run` runs `make test` and then `signoff run` on each configuration in `signoff/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| ip/ | the cells, hand-written SPICE |
+| benches/ | the channel's testbenches, and block testbenches in benches/blocks/ |
+| scripts/ | the measurements that testbenches hand their data to (margin, settling, staircase error, start-up), and the writer of the table above |
+| signoff/ | the configuration, its locked limits and the pending list |
+| tests/ | unit tests, and the planted faults in tests/faults/ |
+| doc/ | the design review and the design failures |
