@@ -8,10 +8,10 @@ vsupply vdd 0 {vdd}
 
 * the capacitor loop stays closed through the OUTFB break and flatters it, so the loop is
 * also broken at the first-stage output that both paths share
-voutfb outfb out dc 0 ac 0
-ioutfb 0 outfb dc 0 ac 0
-vdrive drivefb drive dc 0 ac 0
-idrive 0 drivefb dc 0 ac 0
+vbreak_outfb outfb out dc 0 ac 0
+ibreak_outfb 0 outfb dc 0 ac 0
+vbreak_drivefb drivefb drive dc 0 ac 0
+ibreak_drivefb 0 drivefb dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -20,41 +20,24 @@ set case = zero
 foreach level 0 18.75m
   alter vplus dc = $level
   alter vminus dc = $level
-
-  alter voutfb acmag = 1
-  ac dec 40 1k 1g
-  let vre = real(v(outfb))
-  let vim = imag(v(outfb))
-  let ire = real(i(voutfb))
-  let iim = imag(i(voutfb))
-  wrdata loop_outfb_{$case}_voltage.txt vre vim ire iim
-  alter voutfb acmag = 0
-  alter ioutfb acmag = 1
-  ac dec 40 1k 1g
-  let vre = real(v(outfb))
-  let vim = imag(v(outfb))
-  let ire = real(i(voutfb))
-  let iim = imag(i(voutfb))
-  wrdata loop_outfb_{$case}_current.txt vre vim ire iim
-  alter ioutfb acmag = 0
-
-  alter vdrive acmag = 1
-  ac dec 40 1k 1g
-  let vre = real(v(drivefb))
-  let vim = imag(v(drivefb))
-  let ire = real(i(vdrive))
-  let iim = imag(i(vdrive))
-  wrdata loop_drive_{$case}_voltage.txt vre vim ire iim
-  alter vdrive acmag = 0
-  alter idrive acmag = 1
-  ac dec 40 1k 1g
-  let vre = real(v(drivefb))
-  let vim = imag(v(drivefb))
-  let ire = real(i(vdrive))
-  let iim = imag(i(vdrive))
-  wrdata loop_drive_{$case}_current.txt vre vim ire iim
-  alter idrive acmag = 0
-
+  foreach node outfb drivefb
+    alter vbreak_$node acmag = 1
+    ac dec 40 1k 1g
+    let vre = real(v($node))
+    let vim = imag(v($node))
+    let ire = real(i(vbreak_$node))
+    let iim = imag(i(vbreak_$node))
+    wrdata loop_{$node}_{$case}_voltage.txt vre vim ire iim
+    alter vbreak_$node acmag = 0
+    alter ibreak_$node acmag = 1
+    ac dec 40 1k 1g
+    let vre = real(v($node))
+    let vim = imag(v($node))
+    let ire = real(i(vbreak_$node))
+    let iim = imag(i(vbreak_$node))
+    wrdata loop_{$node}_{$case}_current.txt vre vim ire iim
+    alter ibreak_$node acmag = 0
+  end
   set case = full
 end
 .endc
