@@ -4,7 +4,7 @@
 xdvcc VDD VSS CF REF REF OUT OUTFB CF DRIVE DRIVEFB IBIAS ironshunt_dvcc_filter
 
 * capacitor array behind its lead resistor
-xrs CF cm VSS sky130_fd_pr__res_high_po w=1 l=30 $ 10k lead
+xrs CF cm VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5k, damps the follower lag
 xc1 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
 xc2 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
 xc3 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit

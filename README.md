@@ -21,7 +21,7 @@ parallel with the shared 10 kOhm resistor, so the sense load and the filter resi
                                                                               |
              +------------------ ironshunt_filter -----------------+          |
              |  filter DVCC  Y1 -- CF --+-- Z-        X -----------|----------+
-  REF -------|--Y2, ref          10k lead, 4.1p MIM                |
+  REF -------|--Y2, ref          5k lead, 4.1p MIM                |
              +--------------------------+---- VSS -----------------+
   ironshunt_bias (constant-gm, start-up) --- IB_SENSE, IB_FILTER --> both DVCCs
 ```
