@@ -62,3 +62,36 @@ cascode and the class-AB P gate share the mirror node, which the headroom at 1.6
 105 C does not allow. Not mended: the product keeps the first cut, and the structure that the
 specification names stays open (``sense_structure`` in the pending list). A tracking cascode bias
 from a replica of the mirror device, and current bleeding in the mirror, are the next steps.
+
+Filter stopband shelf
+---------------------
+
+The first filter DVCC met f_c, settling and the DRIVE-break margin at every corner, but above f_c
+the response flattened near -5 dB from 3 to 15 MHz, where a first-order lowpass falls to -7 to
+-20 dB. Its follower loop crossed 0 dB at 3 to 7 MHz, so above that OUT reverted to 10 kOhm in
+parallel with its 2.3 pF, and the 10 kOhm lead resistor in series with the MIM capped what the
+MIM could shunt. The second filter DVCC doubled the first-stage current, cut the output and copy
+devices to 128 um2 at 5.2 uA of idle current, sped up the class-AB control and halved the lead
+resistor. The channel's attenuation at 6 MHz rose from 6.7 to 8.0 dB at tt (12.4 dB for first
+order), so the shelf is smaller but still there. Cause: at high frequency the follower's
+transconductance is the idle transconductance of the output devices times the first-stage gain,
+and the Z- mismatch limit caps that idle transconductance near 0.1 to 0.15 mS. Not mended: the
+shelf stands in the pending list as ``filter_stopband``. Splitting the MIM between CF and OUT is
+the next step, with compensation of its own.
+
+Z- copy mismatch above its budget
+---------------------------------
+
+The first filter DVCC's Z- copies gave I_os of 107 nA sigma at ss_cold (30 samples) against the
+100 nA budget line. Fix: the second filter DVCC runs its output devices at 5.2 uA instead of
+7.9 uA, so the same mismatch of threshold gives less current, and enlarges the Z- mirrors,
+which hang on no signal gate. It gives 64 to 85 nA sigma over the three corners.
+
+Bandwidth below the window at the hot, high-resistance crossing
+---------------------------------------------------------------
+
+With the first filter the channel's f_3dB was 1.163 MHz at ss, 105 C, 1.62 V with res and cap
+high, below the 1.19 MHz limit, though the spread between the crossings (1.163 to 1.912 MHz) fit
+the window. Cause: the response sat about 2.5% low. The second filter DVCC's faster follower
+lifts it to 1.197 MHz there and 1.977 MHz at ff, -20 C, 1.98 V with res and cap low, both inside
+the window by less than 1%.

@@ -211,6 +211,40 @@ def startup_time(time, output, ramp_end, band, window, low, high):
     return float(t_after[last + 1] - ramp_end), settled, True
 
 
+def band_time(time, signals, targets, start, fraction, window):
+    """Time from start until every signal stays within fraction of each of its targets.
+
+    signals is a list of arrays; targets holds, for each signal, the values it must approach
+    (for the bias: its end value and its operating point). An end value is taken as the mean
+    over the last window seconds where the target is None. Returns the time and whether every
+    signal was inside its bands over that last window; where one was not, the time is the
+    whole record after start.
+    """
+    if len(signals) != len(targets) or not signals:
+        raise MeasureError("each signal needs its own targets")
+    order = np.argsort(np.asarray(time, dtype=float), kind="stable")
+    time = np.asarray(time, dtype=float)[order]
+    if not time[0] <= start < time[-1] - window:
+        raise MeasureError("the record ends before the settled window")
+    tail = time >= time[-1] - window
+    after = time >= start
+    outside = np.zeros(len(time), dtype=bool)
+    for signal, wanted in zip(signals, targets):
+        signal = np.asarray(signal, dtype=float)[order]
+        for target in wanted:
+            value = float(np.mean(signal[tail])) if target is None else float(target)
+            if value == 0:
+                raise MeasureError("a target of zero has no relative band")
+            outside |= np.abs(signal / value - 1) > fraction
+    late = outside & after
+    if not late.any():
+        return 0.0, True
+    if (outside & tail).any():
+        return float(time[-1] - start), False
+    last = int(np.nonzero(late)[0][-1])
+    return float(time[last + 1] - start), True
+
+
 def output_window(shunt, gain_low, gain_high, offset):
     """Lowest and highest V(OUT) - V(REF) that the gain and offset limits allow."""
     values = [gain * (shunt + sign * offset) for gain in (gain_low, gain_high) for sign in (-1, 1)]

@@ -56,12 +56,26 @@ def loop(args):
 
 
 def step(args):
-    table = measure.read_table(os.path.join(run_folder(), "step.txt"))
-    output = table["v(out)"] - table["v(ref)"]
+    table = measure.read_table(os.path.join(run_folder(), args.file))
+    output = table[args.signal] - (table[args.reference] if args.reference else 0.0)
     edges = args.edges + [table["time"][-1]]
     for start, end in zip(edges, edges[1:]):
         settle = measure.settling_time(table["time"], output, start, args.tolerance, end=end,
                                        final_window=args.window)
+        print(f"settle_us = {settle * 1e6:.4f}")
+
+
+def bias(args):
+    for label, ramp_end in zip(args.labels, args.ramp_ends):
+        table = measure.read_table(os.path.join(run_folder(), f"bias_{label}.txt"))
+        outputs = [table[f"i_{label}_{port}"] for port in ("sense", "filter")]
+        points = [[None, table[f"op_{label}_{port}"][0]] for port in ("sense", "filter")]
+        settle, proper = measure.band_time(table["time"], outputs, points, ramp_end,
+                                           args.fraction, args.window)
+        if not proper:
+            print(f"post bias: {label}: an output is off its end value or operating point at the "
+                  "end, so the time printed is the whole record after the ramp", file=sys.stderr)
+        print(f"settle_{label}_us = {settle * 1e6:.4f}")
         print(f"settle_us = {settle * 1e6:.4f}")
 
 
@@ -109,6 +123,10 @@ def main(argv=None):
     command.set_defaults(handler=loop)
 
     command = benches.add_parser("step")
+    command.add_argument("--file", default="step.txt")
+    command.add_argument("--signal", default="v(out)")
+    command.add_argument("--reference", default="v(ref)",
+                         help="column subtracted from the signal; empty for none")
     command.add_argument("--edges", type=floats, required=True)
     command.add_argument("--tolerance", type=float, default=0.01)
     command.add_argument("--window", type=float, required=True)
@@ -119,6 +137,13 @@ def main(argv=None):
     command.add_argument("--gain", type=float, default=8.0)
     command.add_argument("--window", type=float, required=True)
     command.set_defaults(handler=function)
+
+    command = benches.add_parser("bias")
+    command.add_argument("--labels", type=lambda text: text.split(","), required=True)
+    command.add_argument("--ramp-ends", type=floats, required=True)
+    command.add_argument("--fraction", type=float, default=0.05)
+    command.add_argument("--window", type=float, required=True)
+    command.set_defaults(handler=bias)
 
     command = benches.add_parser("startup")
     command.add_argument("--labels", type=lambda text: text.split(","), required=True)

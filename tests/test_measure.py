@@ -320,3 +320,63 @@ def test_post_loop_fails_when_no_break_gives_a_margin(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     write_probe(tmp_path, "outfb_zero", 0.5 / (1 + 1j * FREQUENCY / 1e6) * 1.1)
     assert post.main(["loop", "--expect", "1", "--below-unity", "outfb"]) == 1
+
+
+# bias start-up band
+
+def bias_outputs(settle_tau, final, late_start=1e-6):
+    time = np.linspace(0, 60e-6, 60001)
+    rise = np.where(time < late_start, 0.0, 1 - np.exp(-(time - late_start) / settle_tau))
+    return time, final * rise
+
+
+def test_band_time_of_a_first_order_start():
+    time, output = bias_outputs(1e-6, 10e-6)
+    settle, proper = measure.band_time(time, [output], [[None, 10e-6]], 1e-6, 0.05, 2e-6)
+    assert proper
+    assert settle == pytest.approx(1e-6 * math.log(20), rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_time_takes_the_slowest_output_in_either_order(order):
+    time, quick = bias_outputs(0.5e-6, 10e-6)
+    _, slow = bias_outputs(2e-6, 10e-6)
+    signals = [quick, slow][::order]
+    settle, proper = measure.band_time(time, signals, [[None], [None]], 1e-6, 0.05, 2e-6)
+    assert proper
+    assert settle == pytest.approx(2e-6 * math.log(20), rel=0.01)
+
+
+def test_band_time_holds_the_output_to_its_operating_point():
+    # settled, but 8% away from the operating point: a false state
+    time, output = bias_outputs(1e-6, 9.2e-6)
+    settle, proper = measure.band_time(time, [output], [[None, 10e-6]], 1e-6, 0.05, 2e-6)
+    assert not proper
+    assert settle == pytest.approx(59e-6)
+
+
+def test_band_time_rejects_a_dead_operating_point():
+    time, output = bias_outputs(1e-6, 10e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.band_time(time, [output], [[0.0]], 1e-6, 0.05, 2e-6)
+
+
+def test_post_bias_reads_both_ramps(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for label, tau in (("fast", 0.5e-6), ("slow", 1e-6)):
+        time, output = bias_outputs(tau, 10e-6)
+        write_table(tmp_path / f"bias_{label}.txt",
+                    ["time", f"i_{label}_sense", f"i_{label}_filter", f"op_{label}_sense",
+                     f"op_{label}_filter"],
+                    [time, output, output, np.full(len(time), 10e-6), np.full(len(time), 10e-6)])
+    assert post.main(["bias", "--labels", "fast,slow", "--ramp-ends", "1e-6,1e-6",
+                      "--window", "2e-6"]) == 0
+    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    values = {name: float(value) for name, value in printed if name != "settle_us"}
+    assert values["settle_slow_us"] == pytest.approx(math.log(20), rel=0.01)
+    assert values["settle_fast_us"] == pytest.approx(0.5 * math.log(20), rel=0.01)
+
+
+def test_post_bias_fails_without_its_data(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["bias", "--labels", "fast", "--ramp-ends", "1e-6", "--window", "2e-6"]) == 1

@@ -39,8 +39,7 @@ echo "op_filter_ua = $&op_filter_ua"
 * every node and source at zero
 tran 50n 1.04m 0 0.2u uic
 
-* end values over the last 2 us; the record runs 40 us past the ramp, so a bias that never
-* settles reads past the 20 us limit
+* end values over the last 2 us; the record runs 40 us past the ramp
 meas tran fast_sense avg i(vmfs) from=1.038m to=1.04m
 meas tran fast_filter avg i(vmff) from=1.038m to=1.04m
 meas tran fast_supply avg i(vddf) from=1.038m to=1.04m
@@ -53,19 +52,19 @@ meas tran slow_pullup avg @m.xslow.xms1a.msky130_fd_pr__pfet_01v8[id] from=1.038
 meas tran slow_inject avg @m.xslow.xms3.msky130_fd_pr__nfet_01v8[id] from=1.038m to=1.04m
 meas tran vdd_end avg v(vdds) from=1.038m to=1.04m
 
-* last time an output is off its end value or its operating point by more than 5%
-let fast_bad = (abs(i(vmfs) / fast_sense - 1) gt 0.05) or (abs(i(vmff) / fast_filter - 1) gt 0.05)
-let fast_bad = fast_bad or (abs(i(vmfs) / $op_fast_sense - 1) gt 0.05) or (abs(i(vmff) / $op_fast_filter - 1) gt 0.05)
-let slow_bad = (abs(i(vmss) / slow_sense - 1) gt 0.05) or (abs(i(vmsf) / slow_filter - 1) gt 0.05)
-let slow_bad = slow_bad or (abs(i(vmss) / $op_slow_sense - 1) gt 0.05) or (abs(i(vmsf) / $op_slow_filter - 1) gt 0.05)
-let fast_startup_us = (vecmax(time * fast_bad) - 1u) * 1e6
-let slow_startup_us = (vecmax(time * slow_bad) - 1m) * 1e6
-if fast_startup_us lt 0
-  let fast_startup_us = 0
-end
-if slow_startup_us lt 0
-  let slow_startup_us = 0
-end
+* both outputs with their operating points, for the start-up time of each ramp
+set wr_singlescale
+set wr_vecnames
+let i_fast_sense = i(vmfs)
+let i_fast_filter = i(vmff)
+let op_fast_sense = 0 * time + $op_fast_sense
+let op_fast_filter = 0 * time + $op_fast_filter
+wrdata bias_fast.txt i_fast_sense i_fast_filter op_fast_sense op_fast_filter
+let i_slow_sense = i(vmss)
+let i_slow_filter = i(vmsf)
+let op_slow_sense = 0 * time + $op_slow_sense
+let op_slow_filter = 0 * time + $op_slow_filter
+wrdata bias_slow.txt i_slow_sense i_slow_filter op_slow_sense op_slow_filter
 
 * supply at which the slow-ramp output passes half its end value
 let slow_on = vecmin(time + (i(vmss) lt 0.5 * slow_sense))
@@ -93,16 +92,13 @@ echo "supply_ua = $&supply_ua"
 echo "startup_ua = $&startup_ua"
 echo "inject_ua = $&inject_ua"
 echo "startup_pct = $&startup_pct"
-echo "startup_us = $&slow_startup_us"
 echo "start_vdd = $&start_vdd"
 echo "overshoot_pct = $&slow_overshoot_pct"
 echo "fast_ib_sense_ua = $&fast_ib_sense_ua"
 echo "fast_ib_filter_ua = $&fast_ib_filter_ua"
 echo "fast_supply_ua = $&fast_supply_ua"
 echo "fast_startup_ua = $&fast_startup_ua"
-echo "fast_startup_us = $&fast_startup_us"
 echo "fast_overshoot_pct = $&fast_overshoot_pct"
-echo "settle_us = $&fast_startup_us"
-echo "settle_us = $&slow_startup_us"
+
 .endc
 .end

@@ -48,18 +48,6 @@ let return_error_pct = 100 * (s_end / s_nom - 1)
 let port_045_ua = port_lo_nom * 1e6
 let port_080_ua = port_hi_nom * 1e6
 
-* settling to 1% of each new plateau
-let bad_up = (abs(i(vms) / s_hi - 1) gt 0.01) and (time gt 30u) and (time lt 60u)
-let bad_dn = (abs(i(vms) / s_lo - 1) gt 0.01) and (time gt 60u) and (time lt 90u)
-let settle_up_us = (vecmax(time * bad_up) - 30u) * 1e6
-let settle_dn_us = (vecmax(time * bad_dn) - 60u) * 1e6
-if settle_up_us lt 0
-  let settle_up_us = 0
-end
-if settle_dn_us lt 0
-  let settle_dn_us = 0
-end
-
 echo "ib_sense_vdd162_ua = $&ib_sense_vdd162_ua"
 echo "ib_sense_vdd198_ua = $&ib_sense_vdd198_ua"
 echo "ib_filter_vdd162_ua = $&ib_filter_vdd162_ua"
@@ -73,8 +61,6 @@ echo "step_up_overshoot_pct = $&step_up_overshoot_pct"
 echo "step_up_undershoot_pct = $&step_up_undershoot_pct"
 echo "step_dn_overshoot_pct = $&step_dn_overshoot_pct"
 echo "step_dn_undershoot_pct = $&step_dn_undershoot_pct"
-echo "settle_up_us = $&settle_up_us"
-echo "settle_dn_us = $&settle_dn_us"
 echo "return_error_pct = $&return_error_pct"
 .endc
 .end

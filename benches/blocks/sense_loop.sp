@@ -28,7 +28,9 @@ cout2 out2 0 2p
 xdut2 vdd 0 inp2 inn2 ref2 out2 xs2 xs2 ibias2 ironshunt_sense
 
 .control
-set units = degrees
+set wr_singlescale
+set wr_vecnames
+set case = zero
 foreach vs 0 0.0375
   let vpa = 0.8 + $vs/2
   let vna = 0.8 - $vs/2
@@ -40,30 +42,31 @@ foreach vs 0 0.0375
   alter ii ac = 0
   ac dec 20 10 1g
   set run1 = $curplot
+  let vre = real(v(xfb))
+  let vim = imag(v(xfb))
+  let ire = real(i(vi))
+  let iim = imag(i(vi))
+  wrdata loop_{$case}_voltage.txt vre vim ire iim
   alter vi ac = 0
   alter ii ac = 1
   ac dec 20 10 1g
-  let loop = -1/(1-1/(2*({$run1}.i(vi)*v(xfb)-{$run1}.v(xfb)*i(vi))+{$run1}.v(xfb)+i(vi)))
-  let loopdb = db(loop)
-  let loopph = 180 + cph(loop)
+  let vre = real(v(xfb))
+  let vim = imag(v(xfb))
+  let ire = real(i(vi))
+  let iim = imag(i(vi))
+  wrdata loop_{$case}_current.txt vre vim ire iim
   let a1 = db({$run1}.v(xdut.xdvcc.b)/({$run1}.v(xfb)-{$run1}.v(ref)))
   let fol = db({$run1}.v(xs2)-{$run1}.v(ref2))
-  meas ac fu when loopdb=0 fall=last
-  meas ac pm find loopph at=fu
   meas ac folpk max fol
   meas ac folbw when fol=-3 fall=last
-  let t0 = loopdb[0]
   let a10 = a1[0]
-  let fumhz = fu/1e6
   let peak = folpk - fol[0]
   let bwmhz = folbw/1e6
   echo "at vs $vs V"
-  echo "t0_db = $&t0"
   echo "a1_db = $&a10"
-  echo "fu_mhz = $&fumhz"
-  echo "pm_deg = $&pm"
   echo "x_peak_db = $&peak"
   echo "x_bw_mhz = $&bwmhz"
+  set case = full
 end
 .endc
 .end
