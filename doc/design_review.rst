@@ -34,7 +34,12 @@ First review
      - major
      - The capacitance that does not follow the MIM corner narrows the spread. The crossings are
        run outside CI and a miss is mended or listed.
-     - Not run yet (pending ``crossings``).
+     - ``make crossings`` runs the channel's benches outside CI at the four crossings (ss at
+       105 C with res and cap high, ff at -20 C with res and cap low, each at 1.62 and 1.98 V)
+       and three more (``runs/crossings.toml``). With the first filter the channel reached only
+       1.163 MHz at ss, 105 C, 1.62 V; the second filter gives 1.197 to 1.977 MHz. The crossings
+       are not closed until every block's shortest bench has run there (pending
+       ``crossings``).
    * - 3
      - With the pair bodies at VSS the slope factor of the Y1/Y2 pair moves with common mode and
        alpha rises 1.4 to 1.9% from 0.8 to 1.1 V.
@@ -62,10 +67,14 @@ First review
      - With zero bias current R still ties OUT to REF, so a channel that never starts reads
        0.800 V at zero input and a start-up bench at zero input passes it.
      - major
-     - The ramps run with 30 mV at the input, and no figure is printed unless the settled OUT lies
-       inside the gain and offset limits of 0.8 V + 8 V_S.
-     - ``startup`` bench (row ``startup``) and the unit tests of the start-up measurement. The
-       planted start-up fault is not built yet (pending ``fault_startup``).
+     - The ramps run with 30 mV at the input. A settled OUT outside the gain and offset limits
+       of 0.8 V + 8 V_S, or one still moving at the end, reads as the whole record after the
+       ramp, which fails the row. The bias alone is held to 5% of its end value and of its
+       operating point, and its start-up branch to 1% of the bias.
+     - ``startup`` bench (row ``startup``), the bias block bench (rows ``bias_startup`` and
+       ``bias_startup_branch``), the unit tests of both measurements, and the planted fault
+       ``startup_injector_open``, which leaves the injector open and fails ``startup`` at
+       ss_cold.
    * - 7
      - Broken at OUTFB, the filter loop keeps its capacitor path closed, so the return ratio
        crosses 0 dB twice and a reading at the first crossing passes a follower with 3 degrees.
@@ -102,9 +111,9 @@ Second review
      - Poles of the follower and the Z- path lie inside the integrator loop, so a 20 MHz pole
        moves f_c by about 6% rather than under 1%.
      - major
-     - The filter's inner poles are kept high and f_c is set from the simulated response, not
-       from R C_eff alone.
-     - ``ac`` bench at every corner. The crossings run is pending (``crossings``).
+     - f_c is set from the simulated response of the whole channel, not from R C_eff alone.
+       The MIM array is 4.1 pF behind a 5 kOhm lead resistor rather than the planned 7.7 pF.
+     - ``ac`` bench at every corner (row ``bandwidth``) and the crossings run of finding 2.
    * - 3
      - Broken at OUTFB alone, the filter amplifier's margin reads 60 degrees where the whole loop
        has 45, because the capacitor path acts as local feedback.
@@ -112,4 +121,5 @@ Second review
      - The first-stage output is brought out of the filter DVCC as DRIVE and DRIVEFB, joined at
        the top level, and the loop is also broken there.
      - ``loop_filter`` prints the margin at both breaks, at zero and full scale, and every
-       reading is held to the row ``pm_filter``.
+       reading is held to the row ``pm_filter``. A break whose return ratio never reaches 0 dB
+       prints its peak and no margin, and the run fails if no break gives one.

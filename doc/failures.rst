@@ -95,3 +95,21 @@ high, below the 1.19 MHz limit, though the spread between the crossings (1.163 t
 the window. Cause: the response sat about 2.5% low. The second filter DVCC's faster follower
 lifts it to 1.197 MHz there and 1.977 MHz at ff, -20 C, 1.98 V with res and cap low, both inside
 the window by less than 1%.
+
+Sense DVCC with a mirror load and class-AB follower, third try
+--------------------------------------------------------------
+
+The third sense DVCC kept the structure of the second and mended its block-level faults. A
+triode replica of the mirror device biases the mirror cascodes, so their margin tracks the
+pfet_01v8_lvt threshold down to ff_hot. Bleeding sources take most of the pair current past the
+mirror, which cut the mirror's share of the offset from about 0.5 to 0.27 mV sigma. A larger
+capacitor on the P gate holds 61 degrees or more. At block level it met gain, R_X, A1 and margin
+at every corner, with 1.63 to 1.83 mV of offset. Its X loop was slower (2.4 MHz at tt), which took
+the channel's f_3dB down to 1.36 MHz at tt, and shrinking the MIM units from 22.5 to 20 um
+centred it again (1.54 MHz at tt, 1.27 to 1.84 MHz at the crossings) with 18 dB of attenuation
+at 6 MHz. In the whole channel it failed three rows at ss_cold. OUT stayed at REF after both
+supply ramps although the bias started (1039 us and 40 us), because a self-biased branch of the
+DVCC kept a zero-current state. The offset reached 2.06 mV and the gain spread 7.78 at 1.1 V
+common mode. Cause: the start-up of the DVCC's own bias loops was never tried from a supply
+ramp at block level, and the block offset of 1.83 mV left no room for the filter's Z- mismatch.
+Not mended in the product, which keeps the first cut.

@@ -83,6 +83,7 @@ that failed stands in `signoff/pending`.
 | `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, printing its figures. |
 | `make test` | Sets up the Python environment and runs the unit tests. |
 | `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and the planted faults (about 2 minutes on 8 cores). |
+| `make crossings` | Runs the channel's benches outside CI at the crossings that the locked corners leave out (`runs/crossings.toml`). |
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
