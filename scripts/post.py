@@ -65,8 +65,14 @@ def step(args):
         print(f"settle_us = {settle * 1e6:.4f}")
 
 
+def ramps(args):
+    if len(args.labels) != len(args.ramp_ends):
+        raise measure.MeasureError("each ramp needs one label and one end time")
+    return zip(args.labels, args.ramp_ends)
+
+
 def bias(args):
-    for label, ramp_end in zip(args.labels, args.ramp_ends):
+    for label, ramp_end in ramps(args):
         table = measure.read_table(os.path.join(run_folder(), f"bias_{label}.txt"))
         outputs = [table[f"i_{label}_{port}"] for port in ("sense", "filter")]
         points = [[None, table[f"op_{label}_{port}"][0]] for port in ("sense", "filter")]
@@ -93,7 +99,7 @@ def function(args):
 
 
 def startup(args):
-    for label, ramp_end in zip(args.labels, args.ramp_ends):
+    for label, ramp_end in ramps(args):
         table = measure.read_table(os.path.join(run_folder(), f"startup_{label}.txt"))
         output = table[f"v(out_{label})"] - table[f"v(ref_{label})"]
         low, high = measure.output_window(args.shunt, args.gain_low, args.gain_high, args.offset)

@@ -377,6 +377,17 @@ def test_post_bias_reads_both_ramps(tmp_path, monkeypatch, capsys):
     assert values["settle_fast_us"] == pytest.approx(0.5 * math.log(20), rel=0.01)
 
 
+def test_post_startup_refuses_a_ramp_without_its_end(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, output = ramped_output(0.240)
+    write_table(tmp_path / "startup_fast.txt", ["time", "v(out_fast)", "v(ref_fast)"],
+                [time, 0.8 + output, np.full(len(time), 0.8)])
+    assert post.main(["startup", "--labels", "fast", "--ramp-ends", "1e-6",
+                      "--shunt", "0.030", "--window", "5e-6"]) == 0
+    assert post.main(["startup", "--labels", "fast,slow", "--ramp-ends", "1e-6",
+                      "--shunt", "0.030", "--window", "5e-6"]) == 1
+
+
 def test_post_bias_fails_without_its_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(["bias", "--labels", "fast", "--ramp-ends", "1e-6", "--window", "2e-6"]) == 1
