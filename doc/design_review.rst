@@ -36,10 +36,11 @@ First review
        run outside CI and a miss is mended or listed.
      - ``make crossings`` runs the channel's benches outside CI at the four crossings (ss at
        105 C with res and cap high, ff at -20 C with res and cap low, each at 1.62 and 1.98 V)
-       and three more (``runs/crossings.toml``). With the first filter the channel reached only
-       1.163 MHz at ss, 105 C, 1.62 V; the second filter gives 1.197 to 1.977 MHz. The crossings
-       are not closed until every block's shortest bench has run there (pending
-       ``crossings``).
+       and three more (``runs/crossings.toml``). The four give 1.270 to 1.807 MHz. The crossings
+       of passives against transistors give 1.200 and 2.18 MHz, and the second misses the
+       window; the filter margin is 59.2 degrees at ff, 105 C, 1.62 V. Both stand in the
+       pending list under ``crossings``, and the crossings are not closed until every block's
+       shortest bench has run there.
    * - 3
      - With the pair bodies at VSS the slope factor of the Y1/Y2 pair moves with common mode and
        alpha rises 1.4 to 1.9% from 0.8 to 1.1 V.
@@ -111,8 +112,9 @@ Second review
      - Poles of the follower and the Z- path lie inside the integrator loop, so a 20 MHz pole
        moves f_c by about 6% rather than under 1%.
      - major
-     - f_c is set from the simulated response of the whole channel, not from R C_eff alone.
-       The MIM array is 4.1 pF behind a 5 kOhm lead resistor rather than the planned 7.7 pF.
+     - f_c is set from the simulated response of the whole channel, not from R C_eff alone,
+       because the sense X loop (near 2.4 MHz) and the filter follower both sit close to it. The
+       MIM array is 3.2 pF behind a 5 kOhm lead resistor rather than the planned 7.7 pF.
      - ``ac`` bench at every corner (row ``bandwidth``) and the crossings run of finding 2.
    * - 3
      - Broken at OUTFB alone, the filter amplifier's margin reads 60 degrees where the whole loop

@@ -75,9 +75,11 @@ devices to 128 um2 at 5.2 uA of idle current, sped up the class-AB control and h
 resistor. The channel's attenuation at 6 MHz rose from 6.7 to 8.0 dB at tt (12.4 dB for first
 order), so the shelf is smaller but still there. Cause: at high frequency the follower's
 transconductance is the idle transconductance of the output devices times the first-stage gain,
-and the Z- mismatch limit caps that idle transconductance near 0.1 to 0.15 mS. Not mended: the
-shelf stands in the pending list as ``filter_stopband``. Splitting the MIM between CF and OUT is
-the next step, with compensation of its own.
+and the Z- mismatch limit caps that idle transconductance near 0.1 to 0.15 mS. The filter alone
+keeps its shelf. The channel does not, because the class-AB sense DVCC's X loop closes near
+2.4 MHz and acts as a second pole in cascade: the channel attenuates 16.4 to 18.7 dB at 6 MHz
+over the three corners. Note that f_c then depends on that loop as well as on R and C, so the
+MIM units were shrunk to 20 um to centre it, and the crossings are what show the window holds.
 
 Z- copy mismatch above its budget
 ---------------------------------
@@ -87,14 +89,22 @@ The first filter DVCC's Z- copies gave I_os of 107 nA sigma at ss_cold (30 sampl
 7.9 uA, so the same mismatch of threshold gives less current, and enlarges the Z- mirrors,
 which hang on no signal gate. It gives 64 to 85 nA sigma over the three corners.
 
-Bandwidth below the window at the hot, high-resistance crossing
----------------------------------------------------------------
+Bandwidth outside the window at the crossings
+---------------------------------------------
 
 With the first filter the channel's f_3dB was 1.163 MHz at ss, 105 C, 1.62 V with res and cap
 high, below the 1.19 MHz limit, though the spread between the crossings (1.163 to 1.912 MHz) fit
 the window. Cause: the response sat about 2.5% low. The second filter DVCC's faster follower
 lifts it to 1.197 MHz there and 1.977 MHz at ff, -20 C, 1.98 V with res and cap low, both inside
-the window by less than 1%.
+the window by less than 1%. With the class-AB sense DVCC and 20 um MIM units these four
+crossings give 1.270 to 1.807 MHz. The crossings of passives against transistors do not fit:
+ss, -20 C, 1.62 V with res and cap low gives 2.18 MHz, and ff, 105 C, 1.98 V with res and cap
+high gives 1.200 MHz. Cause: the kit's res_high_po and cap_mim_m3_1 corners and the resistor's
+temperature coefficient spread R C by about 1.8 between those two crossings, wider than the
+window's 1.67, and the capacitance that does not follow the MIM corner narrows that only a
+little. Not mended: it stands in the pending list under ``crossings``. A capacitance or time
+constant that does not follow the passive corners is needed to close it, since the
+specification allows no trim for offset but says nothing of one for bandwidth.
 
 Sense DVCC with a mirror load and class-AB follower, third try
 --------------------------------------------------------------
@@ -112,4 +122,22 @@ supply ramps although the bias started (1039 us and 40 us), because a self-biase
 DVCC kept a zero-current state. The offset reached 2.06 mV and the gain spread 7.78 at 1.1 V
 common mode. Cause: the start-up of the DVCC's own bias loops was never tried from a supply
 ramp at block level, and the block offset of 1.83 mV left no room for the filter's Z- mismatch.
-Not mended in the product, which keeps the first cut.
+Mended in the fourth try below.
+
+Sense DVCC dead after power-up, and its gain spread
+---------------------------------------------------
+
+The fourth try found the zero-current state of the third. The cascode of the PMOS bias
+reference had its gate on the NMOS cascode bias, which took its current from that same PMOS
+reference, so with both at zero IBIAS rose to VDD and nothing flowed (IBIAS 1.62 V at ss_cold).
+Fix: the reference device is fed straight from IBIAS with no cascode, so the loop is gone. A gate
+biased across a threshold gap from IBIAS also started, but starved the PMOS bias at ff_hot and
+cost 6 degrees of margin, so it was not kept. The gain spread came mostly from the tails, whose
+mismatch moves voltage tracking almost one for one, and from the pfet_01v8_lvt Z+ copy, which
+carries most of the signal current in this class-AB stage. Fix: tails of about 2000 um2 and a
+PMOS copy of 1200 um2. The copy gates now set the dominant pole, and their area is where the
+channel's bandwidth stays centred (1428 um2 gave 1.169 MHz at ss, 105 C, 1000 um2 gave
+2.02 MHz at ff, -20 C). The larger tails lowered the first-stage gain, so R_X at block level is
+2.6 to 5.1 Ohm instead of the plan's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
+gain 0.4% low. The Z+ PMOS copy is drawn 0.65% wider than the X device to return that loss,
+which costs about 0.1 mV of mean offset. This DVCC is the product's sense DVCC.

@@ -5,8 +5,8 @@ xdvcc VDD VSS CF REF REF OUT OUTFB CF DRIVE DRIVEFB IBIAS ironshunt_dvcc_filter
 
 * capacitor array behind its lead resistor
 xrs CF cm VSS sky130_fd_pr__res_high_po w=1 l=15 $ 5k, damps the follower lag
-xc1 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
-xc2 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
-xc3 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
-xc4 cm VSS sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5 $ unit
+xc1 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
+xc2 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
+xc3 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
+xc4 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 .ends ironshunt_filter

@@ -88,8 +88,8 @@ alter ix dc = 0
 alter vp dc = 0.81875
 alter vn dc = 0.78125
 op
-echo "nodes: ibias $&v(ibias) f1 $&v(xdut.xdvcc.f1) f2 $&v(xdut.xdvcc.f2) m $&v(xdut.xdvcc.m) m1 $&v(xdut.xdvcc.m1) b $&v(xdut.xdvcc.b) ty1 $&v(xdut.xdvcc.ty1) ty $&v(xdut.xdvcc.ty) tx $&v(xdut.xdvcc.tx) xp $&v(xdut.xdvcc.xp) zp $&v(xdut.xdvcc.zp) xn $&v(xdut.xdvcc.xn) zn $&v(xdut.xdvcc.zn) xs $&v(xs) out $&v(out)"
-echo "bias: vbf $&v(xdut.xdvcc.vbf) vbx $&v(xdut.xdvcc.vbx) vbfc $&v(xdut.xdvcc.vbfc) vbnc $&v(xdut.xdvcc.vbnc) vbt $&v(xdut.xdvcc.vbt) pc $&v(xdut.xdvcc.pc)"
+echo "nodes: ibias $&v(ibias) ty $&v(xdut.xdvcc.ty) tx $&v(xdut.xdvcc.tx) dy1 $&v(xdut.xdvcc.dy1) dy2 $&v(xdut.xdvcc.dy2) dr $&v(xdut.xdvcc.dr) dxf $&v(xdut.xdvcc.dxf) d $&v(xdut.xdvcc.d) s1 $&v(xdut.xdvcc.s1) s2 $&v(xdut.xdvcc.s2) pg $&v(xdut.xdvcc.pg) ng $&v(xdut.xdvcc.ng) in $&v(xdut.xdvcc.in) xp $&v(xdut.xdvcc.xp) zp $&v(xdut.xdvcc.zp) xn $&v(xdut.xdvcc.xn) zn $&v(xdut.xdvcc.zn) xs $&v(xs) out $&v(out)"
+echo "bias: pb $&v(xdut.xdvcc.pb) vbt $&v(xdut.xdvcc.vbt) pc $&v(xdut.xdvcc.pc) nla $&v(xdut.xdvcc.nla) vbb $&v(xdut.xdvcc.vbb) vbnc $&v(xdut.xdvcc.vbnc) vbpc $&v(xdut.xdvcc.vbpc) vcy $&v(xdut.xdvcc.vcy) vcx $&v(xdut.xdvcc.vcx) vbp $&v(xdut.xdvcc.vbp) vbn $&v(xdut.xdvcc.vbn)"
 show m : id vgs vds vth vdsat gm gds
 
 * supply current from a transient, zero then full scale at vcm 0.8

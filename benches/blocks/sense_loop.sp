@@ -55,7 +55,7 @@ foreach vs 0 0.0375
   let ire = real(i(vi))
   let iim = imag(i(vi))
   wrdata loop_{$case}_current.txt vre vim ire iim
-  let a1 = db({$run1}.v(xdut.xdvcc.b)/({$run1}.v(xfb)-{$run1}.v(ref)))
+  let a1 = db({$run1}.v(xdut.xdvcc.pg)/({$run1}.v(xfb)-{$run1}.v(ref)))
   let fol = db({$run1}.v(xs2)-{$run1}.v(ref2))
   meas ac folpk max fol
   meas ac folbw when fol=-3 fall=last

@@ -15,13 +15,13 @@ parallel with the shared 10 kOhm resistor, so the sense load and the filter resi
              +------------------ ironshunt_sense ------------------+
   INP ---Y1--|  sense DVCC  X ---+-- XS            Z+ --------------+------------- OUT
   INN ---Y2--|  (lvt pairs,      |                                  |          |
-             |   folded          R_G 1.25k                         R 10k       |
-  REF -------|--ref cascode)     |                                  |          |
+             |   PMOS mirror,    R_G 1.25k                         R 10k       |
+  REF -------|--ref class-AB)    |                                  |          |
              +------------------+-------------- REF ---------------+          |
                                                                               |
              +------------------ ironshunt_filter -----------------+          |
              |  filter DVCC  Y1 -- CF --+-- Z-        X -----------|----------+
-  REF -------|--Y2, ref          5k lead, 4.1p MIM                |
+  REF -------|--Y2, ref          5k lead, 3.2p MIM                |
              +--------------------------+---- VSS -----------------+
   ironshunt_bias (constant-gm, start-up) --- IB_SENSE, IB_FILTER --> both DVCCs
 ```
@@ -35,6 +35,25 @@ parallel with the shared 10 kOhm resistor, so the sense load and the filter resi
 
 XS and XFB, OUT and OUTFB, and DRIVE and DRIVEFB (the filter's first-stage output) are joined
 only in the top level, so that a testbench can break each amplifier loop there.
+
+## Design notes
+
+- The bias is a constant-gm beta multiplier with a res_high_po resistor. It gives 10.4 uA into
+  each DVCC at tt, 7.8 uA at ss_cold and 14.8 uA at ff_hot, and every current inside the DVCCs
+  follows it.
+- Both DVCCs have nfet_01v8_lvt pairs with PMOS current-mirror loads and a Monticelli class-AB
+  X stage. The sense pairs have their bodies on their tails, cascodes that ride on the tails,
+  and bleeding sources that keep most of the pair current out of the mirror. The filter pairs
+  are degenerated for a linear range of +/-0.4 V.
+- The sense DVCC's Z+ PMOS copy is drawn 0.65% wider than its X device, to return the 0.5% of
+  gain that its X loop loses at ss_cold. R_X at the XS port is 2.6 to 5.1 Ohm, above the plan's
+  3 Ohm, with the gain rows met.
+- The sense X loop closes near 2.4 MHz at tt and acts as a second pole of the channel, so f_c
+  comes from the simulated response of the whole channel. The MIM array (four 20 um units,
+  3.2 pF) sits behind a 5 kOhm lead resistor and was sized for that. The 2 pF OUT load is a
+  condition of every bandwidth figure.
+- The sense loop is measured with REF held stiff, because through 50 Ohm REF closes a second,
+  positive path through the REF gate. The filter loop is broken both at OUTFB and at DRIVE.
 
 ## Results
 
@@ -52,22 +71,22 @@ Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); ever
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 7.84, at most 8.16 | 7.9229 | V/V | ff_hot | met on the schematic |
-| offset | at least -2, at most 2 | 1.912 | mV | ss_cold vcm=0.8, 3sigma of 30 samples | met on the schematic |
-| offset_stretch | at least -1, at most 1 | 1.912 | mV | ss_cold vcm=0.8, 3sigma of 30 samples | missed on the schematic (stretch) |
-| bandwidth | at least 1.19, at most 1.99 | 1.2558 | MHz | ss_cold | met on the schematic |
-| cmrr | at least 60 | 90.853 | dB | ss_cold sample 4 | met on the schematic |
-| settling | at most 1 | 0.5198 | us | ss_cold | met on the schematic |
-| power | at most 1.5 | 0.66009 | mW | tt | met on the schematic |
+| gain | at least 7.84, at most 8.16 | 7.9598 | V/V | ss_cold | met on the schematic |
+| offset | at least -2, at most 2 | 1.7882 | mV | ss_cold vcm=1.1, 3sigma of 30 samples | met on the schematic |
+| offset_stretch | at least -1, at most 1 | 1.7882 | mV | ss_cold vcm=1.1, 3sigma of 30 samples | missed on the schematic (stretch) |
+| bandwidth | at least 1.19, at most 1.99 | 1.4906 | MHz | ss_cold | met on the schematic |
+| cmrr | at least 60 | 68.93 | dB | ss_cold sample 12 | met on the schematic |
+| settling | at most 1 | 0.5871 | us | ss_cold | met on the schematic |
+| power | at most 1.5 | 0.79472 | mW | tt | met on the schematic |
 | model_gain | at most 0.3 | none | % | - | not measured |
-| noise | at most 60 | 35.606 | uV | ff_hot | met on the schematic (stretch) |
-| function_tt | at most 2.75 | 0.118 | mV | tt | met on the schematic |
-| function | at most 2.75 | 0.4149 | mV | ff_hot | met on the schematic |
-| startup | at most 20 | 5.7781 | us | ss_cold | met on the schematic |
-| pm_sense | at least 60 | 65.622 | deg | ss_cold | met on the schematic |
-| pm_filter | at least 60 | 64.457 | deg | ff_hot | met on the schematic |
-| gain_mismatch | at least 7.84, at most 8.16 | 7.8591 | V/V | ff_hot vcm=0.8, 3sigma of 30 samples | met on the schematic |
-| bias_startup | at most 20 | 1.5612 | us | ss_cold | met on the schematic |
+| noise | at most 60 | 34.007 | uV | ff_hot | met on the schematic (stretch) |
+| function_tt | at most 2.75 | 0.24 | mV | tt | met on the schematic |
+| function | at most 2.75 | 0.24 | mV | tt | met on the schematic |
+| startup | at most 20 | 7.0745 | us | ss_cold | met on the schematic |
+| pm_sense | at least 60 | 63.38 | deg | ff_hot | met on the schematic |
+| pm_filter | at least 60 | 61.615 | deg | ff_hot | met on the schematic |
+| gain_mismatch | at least 7.84, at most 8.16 | 7.8739 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the schematic |
+| bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
 <!-- results: end -->
 
