@@ -62,8 +62,10 @@ First review
        fixes the copy term at sigma(dV_T) / (sqrt(2) A1) whatever the quiescent current.
      - major
      - The sense input stage has at least 60 dB of gain.
-     - ``offset`` and ``gain`` benches. The block bench of R_X at 0, 3 and 27 uA comes with the
-       model (pending ``model``).
+     - ``offset`` and ``gain`` benches, and the ``sense_dc`` block bench, which prints R_X at
+       the XS port: 2.6 to 5.1 Ohm over the corners, above the plan's 3 Ohm, with the gain rows
+       met because the Z+ copy is drawn 0.65% wide. The block bench of R_X at 0, 3 and 27 uA
+       for the model comes with it (pending ``model``).
    * - 6
      - With zero bias current R still ties OUT to REF, so a channel that never starts reads
        0.800 V at zero input and a start-up bench at zero input passes it.

@@ -62,9 +62,10 @@ with its worst figure over the corners (tt at 1.8 V and 27 C, ss_cold at 1.62 V 
 res and cap high, ff_hot at 1.98 V and 105 C with res and cap low) and 30 fixed-seed mismatch
 samples where the row asks for them. Nothing is drawn yet, so every figure comes from the
 transistor schematic with estimated wire capacitors. Kind models checks neither the corners
-nor the netlists: the corner headers of each run deck (process, res, cap, supply and
-temperature) were read for one run of each bench, and `tests/test_netlists.py` holds every cell
-to kit devices and wire estimates. Rows that are not met stand in `signoff/pending`.
+nor the netlists. For the run below, the head of every bench's run deck was read at each corner
+(process, res and cap files, temperature, supply), and the mismatch samples were seen to switch
+mismatch on with a seed of their own. `tests/test_netlists.py` holds every cell to kit devices
+and wire estimates, and every figure comes from a simulation of the deck it names. Rows that are not met stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
 Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout.
