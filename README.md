@@ -65,7 +65,9 @@ transistor schematic with estimated wire capacitors. Kind models checks neither 
 nor the netlists. For the run below, the head of every bench's run deck was read at each corner
 (process, res and cap files, temperature, supply), and the mismatch samples were seen to switch
 mismatch on with a seed of their own. `tests/test_netlists.py` holds every cell to kit devices
-and wire estimates, and every figure comes from a simulation of the deck it names. Rows that are not met stand in `signoff/pending`.
+and wire estimates. The post scripts take their figures only from the data files that the same
+run's deck wrote, and fail where a file is missing or garbled. Rows that are not met, and parts
+not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
 Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout.
