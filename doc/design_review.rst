@@ -63,7 +63,7 @@ First review
      - major
      - The sense input stage has at least 60 dB of gain.
      - ``offset`` and ``gain`` benches, and the ``sense_dc`` block bench, which prints R_X at
-       the XS port: 2.6 to 5.1 Ohm over the corners, above the plan's 3 Ohm, with the gain rows
+       the XS port: 2.5 to 5.1 Ohm over the corners, above the plan's 3 Ohm, with the gain rows
        met because the Z+ copy is drawn 0.65% wide. The block bench of R_X at 0, 3 and 27 uA
        for the model comes with it (pending ``model``).
    * - 6

@@ -138,6 +138,6 @@ carries most of the signal current in this class-AB stage. Fix: tails of about 2
 PMOS copy of 1200 um2. The copy gates now set the dominant pole, and their area is where the
 channel's bandwidth stays centred (1428 um2 gave 1.169 MHz at ss, 105 C, 1000 um2 gave
 2.02 MHz at ff, -20 C). The larger tails lowered the first-stage gain, so R_X at block level is
-2.6 to 5.1 Ohm instead of the plan's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
+2.5 to 5.1 Ohm instead of the plan's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
 gain 0.4% low. The Z+ PMOS copy is drawn 0.65% wider than the X device to return that loss,
 which costs about 0.1 mV of mean offset. This DVCC is the product's sense DVCC.

@@ -46,8 +46,8 @@ only in the top level, so that a testbench can break each amplifier loop there.
   and bleeding sources that keep most of the pair current out of the mirror. The filter pairs
   are degenerated for a linear range of +/-0.4 V.
 - The sense DVCC's Z+ PMOS copy is drawn 0.65% wider than its X device, to return the 0.5% of
-  gain that its X loop loses at ss_cold. R_X at the XS port is 2.6 to 5.1 Ohm, above the plan's
-  3 Ohm, with the gain rows met.
+  gain that its X loop loses at ss_cold. R_X at the XS port is 2.5 to 5.1 Ohm (block bench `sense_dc`,
+  schematic, ideal 10 uA bias), above the plan's 3 Ohm, with the gain rows met.
 - The sense X loop closes near 2.4 MHz at tt and acts as a second pole of the channel, so f_c
   comes from the simulated response of the whole channel. The MIM array (four 20 um units,
   3.2 pF) sits behind a 5 kOhm lead resistor and was sized for that. The 2 pF OUT load is a
