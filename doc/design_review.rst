@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before circuit work by reviewers who had only the specification
 and the plan, and again later from the same two documents. Each finding below was worked by hand
-from the plan, and the plan was corrected for it. The last column names the bench, row or test
+from the plan. The plan was corrected for every finding of the first review, and the design
+answers each finding of the second. The last column names the bench, row or test
 that covers the finding, and says plainly where that part is not built yet. Every such part also
 stands in ``signoff/pending``.
 
@@ -24,8 +25,9 @@ First review
        With 10 pF of MIM, 0.4 pF at CF and the 2 pF next-stage load, f_c is 1.28 MHz at tt and
        1.05 MHz at ss_cold.
      - blocker
-     - C_eff counts the OUT node and its load. The MIM array is sized for C_eff near 10.4 pF and
-       the datasheet states the 2 pF load as a condition.
+     - C_eff counts the OUT node and its load. The MIM array is sized from the response of the
+       whole channel with the 2 pF load in place (second review, case 2), and the 2 pF load is
+       stated as a condition of every bandwidth figure.
      - ``ac`` bench with 2 pF on OUT at every corner (row ``bandwidth``). The run at 0, 2 and
        4 pF against the model's cutoff is not built yet (pending ``model``).
    * - 2
@@ -46,7 +48,7 @@ First review
        alpha rises 1.4 to 1.9% from 0.8 to 1.1 V.
      - major
      - Each sense pair has its body tied to its common source (isolated p-well), and the Y1/Y2
-       tail is a long device.
+       tail is a long, cascoded device.
      - ``gain`` bench at 0.8 and 1.1 V (rows ``gain`` and ``gain_mismatch``). The block bench of
        alpha at 0.8, 0.95 and 1.1 V comes with the model (pending ``model``).
    * - 4

@@ -43,9 +43,11 @@ A sense DVCC with PMOS current-mirror loads on both lvt pairs and a single mirro
 reached about 38 dB of first-stage gain, because nfet_01v8_lvt at L = 5 um gives gm/gds of about
 180. R_X = 1 / (A1 g_X) then costs several percent of gain. A two-stage Miller version put its
 second pole at 2 to 4 MHz, because the large Z+ copy devices hung their gates on a signal node.
-Fix: the first cut uses a folded cascode into an NMOS mirror (67 to 70 dB at tt) and a class-A X
-stage whose signal device is a small nfet_01v8, with the large PMOS source and its Z+ copy on a
-bias line.
+The first cut then used a folded cascode into an NMOS mirror (67 to 70 dB at tt) and a class-A
+X stage whose signal device was a small nfet_01v8, with the large PMOS source and its Z+ copy on
+a bias line. It met every row at the three corners, but not the structure that the
+specification names, and it lost 8% of gain at ff, 105 C, 1.62 V (a staircase error of
+3.04 mV). Fix: the fourth try below replaced it.
 
 Sense DVCC with a cascoded PMOS mirror and a class-AB follower
 --------------------------------------------------------------
@@ -59,9 +61,8 @@ both cascodes enter triode, A1 falls to 35 dB and the gain to 7.73. With mismatc
 device carries half the current of both pairs, so the mirror adds about 0.5 mV sigma and the
 offset reached 2.32 mV (|mean| + 3 sigma, 30 samples, tt). Cause: one PMOS gate drop, a PMOS
 cascode and the class-AB P gate share the mirror node, which the headroom at 1.62 V and at
-105 C does not allow. Not mended: the product keeps the first cut, and the structure that the
-specification names stays open (``sense_structure`` in the pending list). A tracking cascode bias
-from a replica of the mirror device, and current bleeding in the mirror, are the next steps.
+105 C leaves little room for. Mended in the third and fourth tries below, with a tracking
+cascode bias and current bleeding in the mirror.
 
 Filter stopband shelf
 ---------------------
