@@ -9,4 +9,9 @@ xc1 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc2 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc3 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc4 cm VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
+
+* wire estimates
+cwcf CF VSS 20f
+cwcm cm VSS 15f
+cwout OUT VSS 20f
 .ends ironshunt_filter

@@ -14,4 +14,9 @@ xrl2 r2 r3 VSS sky130_fd_pr__res_high_po w=6 l=44.9 $ r quarter
 xrl3 r3 REF VSS sky130_fd_pr__res_high_po w=6 l=44.9 $ r quarter
 xrd1 VSS VSS VSS sky130_fd_pr__res_high_po w=6 l=44.9 $ dummy
 
+* wire estimates
+cwout OUT VSS 30f
+cwref REF VSS 30f
+cwxs XS VSS 15f
+
 .ends ironshunt_sense

@@ -83,7 +83,8 @@ def test_cells_are_kit_devices_and_wire_estimates(path):
 
 
 def test_every_cell_has_wire_estimates():
-    for name in ("ironshunt_bias", "ironshunt_dvcc_sense", "ironshunt_dvcc_filter"):
+    for name in ("ironshunt_bias", "ironshunt_dvcc_sense", "ironshunt_dvcc_filter",
+                 "ironshunt_sense", "ironshunt_filter"):
         text = open(os.path.join(ROOT, "ip", f"{name}.spice")).read()
         assert re.search(r"^c\S+\s+\S+\s+\S+\s+[0-9.]+f", text, flags=re.M | re.I), name
 
