@@ -78,7 +78,7 @@ order), so the shelf is smaller but still there. Cause: at high frequency the fo
 transconductance is the idle transconductance of the output devices times the first-stage gain,
 and the Z- mismatch limit caps that idle transconductance near 0.1 to 0.15 mS. The filter alone
 keeps its shelf. The channel does not, because the class-AB sense DVCC's X loop closes near
-2.4 MHz and acts as a second pole in cascade: the channel attenuates 16.4 to 18.7 dB at 6 MHz
+2.4 MHz and acts as a second pole in cascade: the channel attenuates 16.4 to 18.6 dB at 6 MHz
 over the three corners. Note that f_c then depends on that loop as well as on R and C, so the
 MIM units were shrunk to 20 um to centre it, and the crossings are what show the window holds.
 
@@ -98,9 +98,9 @@ high, below the 1.19 MHz limit, though the spread between the crossings (1.163 t
 the window. Cause: the response sat about 2.5% low. The second filter DVCC's faster follower
 lifts it to 1.197 MHz there and 1.977 MHz at ff, -20 C, 1.98 V with res and cap low, both inside
 the window by less than 1%. With the class-AB sense DVCC and 20 um MIM units these four
-crossings give 1.270 to 1.807 MHz. The crossings of passives against transistors do not fit:
-ss, -20 C, 1.62 V with res and cap low gives 2.18 MHz, and ff, 105 C, 1.98 V with res and cap
-high gives 1.200 MHz. Cause: the kit's res_high_po and cap_mim_m3_1 corners and the resistor's
+crossings give 1.261 to 1.794 MHz. The crossings of passives against transistors do not fit:
+ss, -20 C, 1.62 V with res and cap low gives 2.16 MHz, and ff, 105 C, 1.98 V with res and cap
+high gives 1.192 MHz. Cause: the kit's res_high_po and cap_mim_m3_1 corners and the resistor's
 temperature coefficient spread R C by about 1.8 between those two crossings, wider than the
 window's 1.67, and the capacitance that does not follow the MIM corner narrows that only a
 little. Not mended: it stands in the pending list under ``crossings``. A capacitance or time

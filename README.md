@@ -77,17 +77,17 @@ Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); ever
 | gain | at least 7.84, at most 8.16 | 7.9598 | V/V | ss_cold | met on the schematic |
 | offset | at least -2, at most 2 | 1.7882 | mV | ss_cold vcm=1.1, 3sigma of 30 samples | met on the schematic |
 | offset_stretch | at least -1, at most 1 | 1.7882 | mV | ss_cold vcm=1.1, 3sigma of 30 samples | missed on the schematic (stretch) |
-| bandwidth | at least 1.19, at most 1.99 | 1.4906 | MHz | ss_cold | met on the schematic |
+| bandwidth | at least 1.19, at most 1.99 | 1.478 | MHz | ss_cold | met on the schematic |
 | cmrr | at least 60 | 68.93 | dB | ss_cold sample 12 | met on the schematic |
-| settling | at most 1 | 0.5871 | us | ss_cold | met on the schematic |
+| settling | at most 1 | 0.5896 | us | ss_cold | met on the schematic |
 | power | at most 1.5 | 0.79472 | mW | tt | met on the schematic |
 | model_gain | at most 0.3 | none | % | - | not measured |
-| noise | at most 60 | 34.007 | uV | ff_hot | met on the schematic (stretch) |
+| noise | at most 60 | 34.024 | uV | ff_hot | met on the schematic (stretch) |
 | function_tt | at most 2.75 | 0.24 | mV | tt | met on the schematic |
 | function | at most 2.75 | 0.24 | mV | tt | met on the schematic |
-| startup | at most 20 | 7.0745 | us | ss_cold | met on the schematic |
-| pm_sense | at least 60 | 63.38 | deg | ff_hot | met on the schematic |
-| pm_filter | at least 60 | 61.615 | deg | ff_hot | met on the schematic |
+| startup | at most 20 | 7.1846 | us | ss_cold | met on the schematic |
+| pm_sense | at least 60 | 63.372 | deg | ff_hot | met on the schematic |
+| pm_filter | at least 60 | 61.542 | deg | ff_hot | met on the schematic |
 | gain_mismatch | at least 7.84, at most 8.16 | 7.8739 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the schematic |
 | bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
