@@ -39,7 +39,7 @@ First review
      - ``make crossings`` runs the channel's benches outside CI at the four crossings (ss at
        105 C with res and cap high, ff at -20 C with res and cap low, each at 1.62 and 1.98 V)
        and three more (``runs/crossings.toml``). The four give 1.261 to 1.794 MHz. The crossings
-       of passives against transistors give 1.200 and 2.16 MHz, and the second misses the
+       of passives against transistors give 1.192 and 2.16 MHz, and the second misses the
        window; the filter margin is 59.2 degrees at ff, 105 C, 1.62 V. Both stand in the
        pending list under ``crossings``, and the crossings are not closed until every block's
        shortest bench has run there.
