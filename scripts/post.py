@@ -118,6 +118,11 @@ def floats(text):
     return [float(part) for part in text.split(",")]
 
 
+def add_ramps(command):
+    command.add_argument("--labels", type=lambda text: text.split(","), required=True)
+    command.add_argument("--ramp-ends", type=floats, required=True)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     benches = parser.add_subparsers(dest="bench", required=True)
@@ -145,15 +150,13 @@ def main(argv=None):
     command.set_defaults(handler=function)
 
     command = benches.add_parser("bias")
-    command.add_argument("--labels", type=lambda text: text.split(","), required=True)
-    command.add_argument("--ramp-ends", type=floats, required=True)
+    add_ramps(command)
     command.add_argument("--fraction", type=float, default=0.05)
     command.add_argument("--window", type=float, required=True)
     command.set_defaults(handler=bias)
 
     command = benches.add_parser("startup")
-    command.add_argument("--labels", type=lambda text: text.split(","), required=True)
-    command.add_argument("--ramp-ends", type=floats, required=True)
+    add_ramps(command)
     command.add_argument("--shunt", type=float, required=True)
     command.add_argument("--gain-low", type=float, default=7.84)
     command.add_argument("--gain-high", type=float, default=8.16)
