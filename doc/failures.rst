@@ -142,3 +142,29 @@ channel's bandwidth stays centred (1428 um2 gave 1.169 MHz at ss, 105 C, 1000 um
 2.5 to 5.1 Ohm instead of the plan's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
 gain 0.4% low. The Z+ PMOS copy is drawn 0.65% wider than the X device to return that loss,
 which costs about 0.1 mV of mean offset. This DVCC is the product's sense DVCC.
+
+Gain spread row with no value
+-----------------------------
+
+The first run of the row ``gain_mismatch`` gave no value in any of its 90 runs, because the gain
+bench printed ``gain_vv`` once for each end of the common-mode range and a statistic needs one
+value a sample. Fix: the DC bench prints ``gain_cm_vv`` once, at the row's own common mode, and
+the row takes both common modes as separate conditions.
+
+Start-up fault not caught
+-------------------------
+
+With the start-up injector left open, the channel's start-up bench at ss_cold printed no figure,
+since OUT settled outside the gain and offset window. signoff counts only a pass that turns into
+a fail, so the planted fault read as not caught. Fix: a settled OUT outside the window, or one
+still moving at the end, reads as the whole record after the ramp (40 us or 1039 us), which fails
+the 20 us limit with a figure.
+
+Sense margin read through the reference
+---------------------------------------
+
+With REF through 50 Ohm, the Tian probe at XS and XFB left a second path closed: the current of
+R_G and R lifts REF, and the REF gate of the X/REF pair turns that into positive feedback to X of
+about 0.08 T. The open-loop system of that break is then itself unstable, and a block bench saw
+the reading flip sign. Fix: the loop benches hold REF stiff. That path only lowers the real loop
+gain, so the margin they read errs on the safe side.

@@ -1,7 +1,5 @@
 """Figures that the benches compute from ngspice data files."""
 
-import math
-
 import numpy as np
 
 
@@ -185,6 +183,20 @@ def staircase_error(time, shunt, output, gain, plateaus, window):
     return worst, errors
 
 
+def _time_inside(time, outside, start, tail):
+    """Time after start at which outside last clears, and whether it is clear in the tail.
+
+    Where it is not clear in the tail, the time is the whole record after start.
+    """
+    late = outside & (time >= start)
+    if not late.any():
+        return 0.0, True
+    if (outside & tail).any():
+        return float(time[-1] - start), False
+    last = int(np.nonzero(late)[0][-1])
+    return float(time[last + 1] - start), True
+
+
 def startup_time(time, output, ramp_end, band, window, low, high):
     """Time from ramp_end until output stays within band of its settled value.
 
@@ -200,15 +212,8 @@ def startup_time(time, output, ramp_end, band, window, low, high):
     settled = float(np.mean(output[tail]))
     if not low <= settled <= high:
         return float(time[-1] - ramp_end), settled, False
-    after = time >= ramp_end
-    t_after, v_after = time[after], output[after]
-    outside = np.abs(v_after - settled) > band
-    if not outside.any():
-        return 0.0, settled, True
-    last = int(np.nonzero(outside)[0][-1])
-    if t_after[last] >= time[-1] - window:
-        return float(time[-1] - ramp_end), settled, False
-    return float(t_after[last + 1] - ramp_end), settled, True
+    settle, proper = _time_inside(time, np.abs(output - settled) > band, ramp_end, tail)
+    return settle, settled, proper
 
 
 def band_time(time, signals, targets, start, fraction, window):
@@ -222,27 +227,18 @@ def band_time(time, signals, targets, start, fraction, window):
     """
     if len(signals) != len(targets) or not signals:
         raise MeasureError("each signal needs its own targets")
-    order = np.argsort(np.asarray(time, dtype=float), kind="stable")
-    time = np.asarray(time, dtype=float)[order]
+    time, *signals = _sorted_by(time, *[np.asarray(signal, dtype=float) for signal in signals])
     if not time[0] <= start < time[-1] - window:
         raise MeasureError("the record ends before the settled window")
     tail = time >= time[-1] - window
-    after = time >= start
     outside = np.zeros(len(time), dtype=bool)
     for signal, wanted in zip(signals, targets):
-        signal = np.asarray(signal, dtype=float)[order]
         for target in wanted:
             value = float(np.mean(signal[tail])) if target is None else float(target)
             if value == 0:
                 raise MeasureError("a target of zero has no relative band")
             outside |= np.abs(signal / value - 1) > fraction
-    late = outside & after
-    if not late.any():
-        return 0.0, True
-    if (outside & tail).any():
-        return float(time[-1] - start), False
-    last = int(np.nonzero(late)[0][-1])
-    return float(time[last + 1] - start), True
+    return _time_inside(time, outside, start, tail)
 
 
 def output_window(shunt, gain_low, gain_high, offset):
@@ -250,6 +246,3 @@ def output_window(shunt, gain_low, gain_high, offset):
     values = [gain * (shunt + sign * offset) for gain in (gain_low, gain_high) for sign in (-1, 1)]
     return min(values), max(values)
 
-
-def db(value):
-    return 20 * math.log10(value)
