@@ -1,7 +1,9 @@
 PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/ironshunt.toml
-BENCHES := function gain offset ac step power noise startup loop_sense loop_filter
+BENCHES := function gain offset ac step power noise startup loop_sense loop_filter bias headroom
+# two simulations at once on the shared machine
+JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all test typical signoff crossings clean
@@ -16,18 +18,45 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python -m pytest -q tests
 
-# the whole channel at the typical corner, every bench once
+# the whole channel at the typical corner, every bench once, one line a row; rows that need
+# mismatch samples are left out, so a bench with no other row prints its figures instead
 typical: $(VENV)/ready
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
+	@mkdir -p build/typical; status=0; \
+	for bench in $(BENCHES); do \
+	  log=build/typical/$$bench.log; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j $(JOBS) > $$log 2>&1 || status=1; \
+	  grep '^row ' $$log || grep "^$$bench " $$log || cat $$log; \
+	done; exit $$status
 
+# the commit and run time go beside the report, for scripts/results_table.py
 signoff: $(VENV)/ready
-	signoff run $(CONFIG)
+	@started=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
+	if [ -d build/signoff/ironshunt ]; then \
+	  printf '{"commit": "%s", "dirty": %s, "seconds": %d}\n' "$$(git rev-parse HEAD)" \
+	    "$$([ -z "$$(git status --porcelain)" ] && echo false || echo true)" \
+	    "$$(( $$(date +%s) - started ))" > build/signoff/ironshunt/run.json; \
+	fi; exit $$status
 
 clean:
 	rm -rf build
 
-# the crossings that the locked corners leave out, outside CI; figures land in build/signoff
+# the crossings that the locked corners leave out, outside CI; each call of signoff sim empties
+# its folder, so its printed lines and values are copied out before the next one
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := $(BENCHES) sense_dc filter_dc
+RECORD := build/crossings
 crossings: $(VENV)/ready
-	for corner in $(CROSSINGS); do for bench in ac step startup function bias loop_sense loop_filter; do \
-	  signoff sim runs/crossings.toml $$bench --corner $$corner || exit 1; done; done
+	@rm -rf $(RECORD); mkdir -p $(RECORD); \
+	{ git rev-parse HEAD; git status --porcelain | cut -c4- | grep -vx runs/crossings.md; } > $(RECORD)/commit; \
+	echo $(CROSSINGS) > $(RECORD)/corners; echo $(CROSSING_BENCHES) > $(RECORD)/benches; \
+	date +%s > $(RECORD)/started; \
+	for corner in $(CROSSINGS); do mkdir -p $(RECORD)/$$corner; for bench in $(CROSSING_BENCHES); do \
+	  echo "crossings: $$bench at $$corner"; \
+	  rm -f build/signoff/crossings.sim.$$bench/spec/values.csv; \
+	  status=0; signoff sim runs/crossings.toml $$bench --corner $$corner -j $(JOBS) > $(RECORD)/$$corner/$$bench.log 2>&1 || status=$$?; \
+	  echo $$status > $(RECORD)/$$corner/$$bench.status; \
+	  if [ -f build/signoff/crossings.sim.$$bench/spec/values.csv ]; then \
+	    cp build/signoff/crossings.sim.$$bench/spec/values.csv $(RECORD)/$$corner/$$bench.csv; fi; \
+	done; done; \
+	date +%s > $(RECORD)/ended; \
+	python3 scripts/crossings_table.py $(RECORD) runs/crossings.md

@@ -2,9 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before circuit work by reviewers who had only the specification
-and the plan, and again later from the same two documents. Each finding below was worked by hand
-from the plan. The plan was corrected for every finding of the first review, and the design
-answers each finding of the second. The last column names the bench, row or test
+and the architecture, and again later from the same two documents. Each finding below was worked
+by hand from the architecture and its budgets. The architecture was corrected for every finding of
+the first review, and the design answers each finding of the second. The last column names the bench, row or test
 that covers the finding, and says plainly where that part is not built yet. Every such part also
 stands in ``signoff/pending``.
 
@@ -41,8 +41,9 @@ First review
        and three more (``runs/crossings.toml``). The four give 1.261 to 1.794 MHz. The crossings
        of passives against transistors give 1.192 and 2.16 MHz, and the second misses the
        window; the filter margin is 59.2 degrees at ff, 105 C, 1.62 V. Both stand in the
-       pending list under ``crossings``, and the crossings are not closed until every block's
-       shortest bench has run there.
+       pending list under ``crossings``. ``make crossings`` now also runs the shortest bench of
+       each block there and writes ``runs/crossings.md``, where ``signoff sim`` judges every row
+       at each crossing.
    * - 3
      - With the pair bodies at VSS the slope factor of the Y1/Y2 pair moves with common mode and
        alpha rises 1.4 to 1.9% from 0.8 to 1.1 V.
@@ -65,7 +66,7 @@ First review
      - major
      - The sense input stage has at least 60 dB of gain.
      - ``offset`` and ``gain`` benches, and the ``sense_dc`` block bench, which prints R_X at
-       the XS port: 2.5 to 5.1 Ohm over the corners, above the plan's 3 Ohm, with the gain rows
+       the XS port: 2.5 to 5.1 Ohm over the corners, above the budget's 3 Ohm, with the gain rows
        met because the Z+ copy is drawn 0.65% wide. The block bench of R_X at 0, 3 and 27 uA
        for the model comes with it (pending ``model``).
    * - 6
@@ -77,9 +78,9 @@ First review
        ramp, which fails the row. The bias alone is held to 5% of its end value and of its
        operating point, and its start-up branch to 1% of the bias.
      - ``startup`` bench (row ``startup``), the bias block bench (rows ``bias_startup`` and
-       ``bias_startup_branch``), the unit tests of both measurements, and the planted fault
-       ``startup_injector_open``, which leaves the injector open and fails ``startup`` at
-       ss_cold.
+       ``bias_startup_branch``), the unit tests of both measurements, and the fault
+       ``startup_injector_open`` that signoff plants, which leaves the injector open and fails
+       ``startup`` at ss_cold.
    * - 7
      - Broken at OUTFB, the filter loop keeps its capacitor path closed, so the return ratio
        crosses 0 dB twice and a reading at the first crossing passes a follower with 3 degrees.
@@ -118,8 +119,11 @@ Second review
      - major
      - f_c is set from the simulated response of the whole channel, not from R C_eff alone,
        because the sense X loop (near 2.4 MHz) and the filter follower both sit close to it. The
-       MIM array is 3.2 pF behind a 5 kOhm lead resistor rather than the planned 7.7 pF.
-     - ``ac`` bench at every corner (row ``bandwidth``) and the crossings run of finding 2.
+       MIM array is 3.2 pF behind a 5 kOhm lead resistor rather than the 7.7 pF of the budget.
+     - ``ac`` bench at every corner (row ``bandwidth``) and the crossings run of finding 2. The
+       rows ``sense_crossing`` (8 MHz) and ``filter_crossing`` (15 MHz, DRIVE break) hold both
+       loops above f_c, and the row ``overshoot`` holds the step response to 1%. All three are
+       missed by the present cells and stand in the pending list.
    * - 3
      - Broken at OUTFB alone, the filter amplifier's margin reads 60 degrees where the whole loop
        has 45, because the capacitor path acts as local feedback.

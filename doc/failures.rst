@@ -12,7 +12,7 @@ other in a false state at 0.86 uA, with the start-up branch carrying 32% of the 
 block bench (``bias``) caught it with a settling time of 20 us. Cause: two devices on VN pulling
 against each other have a stable point between the two proper states. Fix: the clamp was removed.
 The core now starts from leakage at tt and ff_hot when the start-up device is missing, which is
-harmless, and keeps its zero state at ss_cold, where the planted start-up fault is aimed.
+harmless, and keeps its zero state at ss_cold, where the start-up fault of the fault check is aimed.
 
 Cascode-less bias current moved with the supply
 -----------------------------------------------
@@ -139,7 +139,7 @@ carries most of the signal current in this class-AB stage. Fix: tails of about 2
 PMOS copy of 1200 um2. The copy gates now set the dominant pole, and their area is where the
 channel's bandwidth stays centred (1428 um2 gave 1.169 MHz at ss, 105 C, 1000 um2 gave
 2.02 MHz at ff, -20 C). The larger tails lowered the first-stage gain, so R_X at block level is
-2.5 to 5.1 Ohm instead of the plan's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
+2.5 to 5.1 Ohm instead of the budget's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
 gain 0.4% low. The Z+ PMOS copy is drawn 0.65% wider than the X device to return that loss,
 which costs about 0.1 mV of mean offset. This DVCC is the product's sense DVCC.
 
@@ -156,7 +156,7 @@ Start-up fault not caught
 
 With the start-up injector left open, the channel's start-up bench at ss_cold printed no figure,
 since OUT settled outside the gain and offset window. signoff counts only a pass that turns into
-a fail, so the planted fault read as not caught. Fix: a settled OUT outside the window, or one
+a fail, so the fault read as not caught. Fix: a settled OUT outside the window, or one
 still moving at the end, reads as the whole record after the ramp (40 us or 1039 us), which fails
 the 20 us limit with a figure.
 

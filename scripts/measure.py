@@ -122,12 +122,17 @@ def tian_return_ratio(voltage_run, current_run):
     return -1.0 / (1.0 - 1.0 / determinant)
 
 
-def settling_time(time, signal, start, tolerance, end=None, final_window=None):
-    """Time from start until signal stays within tolerance times the step of its final value.
+def record_end(time, end):
+    """Refuse a record whose last sample comes before the bench's end time."""
+    if not end > 0:
+        raise MeasureError("the bench's end time must be positive")
+    last = float(np.max(time))
+    if last < end * (1 - 1e-9):
+        raise MeasureError(f"the record ends at {last:.6g} s, before the bench's end at {end:.6g} s")
 
-    The step is the final value less the value at start. The final value is the mean over
-    final_window before end (default: the last 5% of the record after start).
-    """
+
+def _step_levels(time, signal, start, end, final_window):
+    """Value at start, final value and the final window of a step; the signal sorted by time."""
     time, signal = _sorted_by(time, signal)
     end = time[-1] if end is None else end
     if not time[0] <= start < end <= time[-1]:
@@ -138,9 +143,20 @@ def settling_time(time, signal, start, tolerance, end=None, final_window=None):
         raise MeasureError("too few points to take a final value")
     final = float(np.mean(signal[tail]))
     initial = float(np.interp(start, time, signal))
-    step = final - initial
-    if step == 0:
+    if final == initial:
         raise MeasureError("the signal does not step")
+    return time, signal, end, window, tail, initial, final
+
+
+def settling_time(time, signal, start, tolerance, end=None, final_window=None):
+    """Time from start until signal stays within tolerance times the step of its final value.
+
+    The step is the final value less the value at start. The final value is the mean over
+    final_window before end (default: the last 5% of the record after start).
+    """
+    time, signal, end, window, tail, initial, final = _step_levels(time, signal, start, end,
+                                                                   final_window)
+    step = final - initial
     band = abs(tolerance * step)
     drift = abs(signal[tail][-1] - signal[tail][0])
     if drift > band:
@@ -157,6 +173,18 @@ def settling_time(time, signal, start, tolerance, end=None, final_window=None):
     error_1 = abs(v_in[last + 1] - final) - band
     share = error_0 / (error_0 - error_1) if error_0 != error_1 else 0.0
     return float(t_in[last] + share * (t_in[last + 1] - t_in[last]) - start)
+
+
+def overshoot(time, signal, start, end=None, final_window=None):
+    """Greatest excursion past the final value between start and end, as a share of the step.
+
+    The levels are those of settling_time; a signal that never passes its final value gives 0.
+    """
+    time, signal, end, _, _, initial, final = _step_levels(time, signal, start, end, final_window)
+    step = final - initial
+    inside = (time >= start) & (time <= end)
+    beyond = np.max((signal[inside] - final) * np.sign(step))
+    return max(0.0, float(beyond) / abs(step))
 
 
 def staircase_error(time, shunt, output, gain, plateaus, window):

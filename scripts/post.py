@@ -18,6 +18,12 @@ def run_folder():
     return folder
 
 
+def read_record(path, end):
+    table = measure.read_table(path)
+    measure.record_end(table["time"], end)
+    return table
+
+
 def probe_run(path):
     table = measure.read_table(path)
     return table["frequency"], (table["vre"] + 1j * table["vim"], table["ire"] + 1j * table["iim"])
@@ -28,6 +34,7 @@ def loop(args):
     paths = sorted(glob.glob(os.path.join(folder, "loop_*_voltage.txt")))
     if len(paths) != args.expect:
         raise measure.MeasureError(f"found {len(paths)} probe runs, expected {args.expect}")
+    crossings = {name: [] for name, _ in args.crossing}
     margins = 0
     for path in paths:
         label = os.path.basename(path)[len("loop_"):-len("_voltage.txt")]
@@ -51,18 +58,34 @@ def loop(args):
         if result["gm_db"] is not None:
             print(f"gm_{label}_db = {result['gm_db']:.3f}")
         print(f"pm_deg = {result['pm_deg']:.3f}")
+        for name, prefix in args.crossing:
+            if label.startswith(prefix):
+                crossings[name].append(result["crossing_hz"])
     if margins == 0:
         raise measure.MeasureError("no break gave a margin")
+    for name, values in crossings.items():
+        if not values:
+            raise measure.MeasureError(f"no break with a margin gives {name}")
+        for value in values:
+            print(f"{name} = {value / 1e6:.4f}")
 
 
 def step(args):
-    table = measure.read_table(os.path.join(run_folder(), args.file))
+    table = read_record(os.path.join(run_folder(), args.file), args.end)
+    time = table["time"]
     output = table[args.signal] - (table[args.reference] if args.reference else 0.0)
-    edges = args.edges + [table["time"][-1]]
-    for start, end in zip(edges, edges[1:]):
-        settle = measure.settling_time(table["time"], output, start, args.tolerance, end=end,
+    edges = sorted([(start, "settle_us") for start in args.edges]
+                   + [(start, "settle_small_us") for start in args.small_edges])
+    starts = [start for start, _ in edges]
+    if len(set(starts)) != len(starts):
+        raise measure.MeasureError("an edge is listed twice")
+    ends = starts[1:] + [min(args.end, float(time[-1]))]
+    for (start, name), end in zip(edges, ends):
+        settle = measure.settling_time(time, output, start, args.tolerance, end=end,
                                        final_window=args.window)
-        print(f"settle_us = {settle * 1e6:.4f}")
+        beyond = measure.overshoot(time, output, start, end=end, final_window=args.window)
+        print(f"{name} = {settle * 1e6:.4f}")
+        print(f"overshoot_pct = {beyond * 100:.4f}")
 
 
 def ramps(args):
@@ -73,7 +96,7 @@ def ramps(args):
 
 def bias(args):
     for label, ramp_end in ramps(args):
-        table = measure.read_table(os.path.join(run_folder(), f"bias_{label}.txt"))
+        table = read_record(os.path.join(run_folder(), f"bias_{label}.txt"), args.end)
         outputs = [table[f"i_{label}_{port}"] for port in ("sense", "filter")]
         points = [[None, table[f"op_{label}_{port}"][0]] for port in ("sense", "filter")]
         settle, proper = measure.band_time(table["time"], outputs, points, ramp_end,
@@ -86,10 +109,10 @@ def bias(args):
 
 
 def function(args):
-    table = measure.read_table(os.path.join(run_folder(), "function.txt"))
+    table = read_record(os.path.join(run_folder(), "function.txt"), args.end)
     shunt = table["v(inp)"] - table["v(inn)"]
     output = table["v(out)"] - table["v(ref)"]
-    bounds = args.edges + [table["time"][-1]]
+    bounds = args.edges + [min(args.end, float(table["time"][-1]))]
     plateaus = list(zip(bounds, bounds[1:]))
     worst, errors = measure.staircase_error(table["time"], shunt, output, args.gain, plateaus,
                                             args.window)
@@ -100,7 +123,7 @@ def function(args):
 
 def startup(args):
     for label, ramp_end in ramps(args):
-        table = measure.read_table(os.path.join(run_folder(), f"startup_{label}.txt"))
+        table = read_record(os.path.join(run_folder(), f"startup_{label}.txt"), args.end)
         output = table[f"v(out_{label})"] - table[f"v(ref_{label})"]
         low, high = measure.output_window(args.shunt, args.gain_low, args.gain_high, args.offset)
         settle, settled, proper = measure.startup_time(table["time"], output, ramp_end,
@@ -118,6 +141,18 @@ def floats(text):
     return [float(part) for part in text.split(",")]
 
 
+def crossing(text):
+    name, _, prefix = text.partition("=")
+    if not name.isidentifier():
+        raise argparse.ArgumentTypeError(f"{text!r} is not NAME or NAME=PREFIX")
+    return name, prefix
+
+
+def add_end(command):
+    command.add_argument("--end", type=float, required=True,
+                         help="stop time of the deck's transient, in seconds")
+
+
 def add_ramps(command):
     command.add_argument("--labels", type=lambda text: text.split(","), required=True)
     command.add_argument("--ramp-ends", type=floats, required=True)
@@ -131,6 +166,9 @@ def main(argv=None):
     command.add_argument("--expect", type=int, required=True)
     command.add_argument("--below-unity", action="append", default=[],
                          help="label prefix of a break whose return ratio may stay under 0 dB")
+    command.add_argument("--crossing", type=crossing, action="append", default=[],
+                         help="NAME or NAME=PREFIX: print the 0 dB crossing in MHz of every break, "
+                              "or of those whose label begins with PREFIX, under NAME")
     command.set_defaults(handler=loop)
 
     command = benches.add_parser("step")
@@ -138,21 +176,27 @@ def main(argv=None):
     command.add_argument("--signal", default="v(out)")
     command.add_argument("--reference", default="v(ref)",
                          help="column subtracted from the signal; empty for none")
-    command.add_argument("--edges", type=floats, required=True)
+    command.add_argument("--edges", type=floats, required=True,
+                         help="edges whose settling time is printed as settle_us")
+    command.add_argument("--small-edges", type=floats, default=[],
+                         help="edges whose settling time is printed as settle_small_us")
     command.add_argument("--tolerance", type=float, default=0.01)
     command.add_argument("--window", type=float, required=True)
+    add_end(command)
     command.set_defaults(handler=step)
 
     command = benches.add_parser("function")
     command.add_argument("--edges", type=floats, required=True)
     command.add_argument("--gain", type=float, default=8.0)
     command.add_argument("--window", type=float, required=True)
+    add_end(command)
     command.set_defaults(handler=function)
 
     command = benches.add_parser("bias")
     add_ramps(command)
     command.add_argument("--fraction", type=float, default=0.05)
     command.add_argument("--window", type=float, required=True)
+    add_end(command)
     command.set_defaults(handler=bias)
 
     command = benches.add_parser("startup")
@@ -163,6 +207,7 @@ def main(argv=None):
     command.add_argument("--offset", type=float, default=2.0e-3)
     command.add_argument("--band", type=float, default=3.0e-3)
     command.add_argument("--window", type=float, required=True)
+    add_end(command)
     command.set_defaults(handler=startup)
 
     args = parser.parse_args(argv)

@@ -3,12 +3,14 @@
 Usage: python3 scripts/results_table.py [README.md]
 
 It reads the row names from the configuration and its locked include, the figures from
-build/signoff/ironshunt/spec/table.md and the verdict from build/signoff/ironshunt/report.json,
-and replaces the text between the two result markers of the README.
+build/signoff/ironshunt/spec/table.md, the verdict from build/signoff/ironshunt/report.json and
+the commit and run time that `make signoff` wrote to build/signoff/ironshunt/run.json, and
+replaces the text between the two result markers of the README.
 """
 
 import json
 import os
+import re
 import sys
 import time
 import tomllib
@@ -16,6 +18,7 @@ import tomllib
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 CONFIG = "signoff/ironshunt.toml"
 RUN = os.path.join(ROOT, "build", "signoff", "ironshunt")
+TABLE = "build/signoff/ironshunt/spec/table.md"
 BEGIN = "<!-- results: begin, written by scripts/results_table.py -->"
 END = "<!-- results: end -->"
 
@@ -25,7 +28,27 @@ def rows():
     for path in (os.path.join(ROOT, CONFIG), os.path.join(ROOT, "signoff", "ironshunt.limits.toml")):
         with open(path, "rb") as handle:
             named += tomllib.load(handle).get("spec", [])
-    return {row["about"]: row for row in named}
+    by_about = {row["about"]: row for row in named}
+    if len(by_about) != len(named):
+        raise SystemExit("two rows share one about text, so the table cannot tell them apart")
+    return by_about
+
+
+def split(line):
+    """Cells of a table line; signoff writes a | inside a cell as \\|."""
+    return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
+
+
+def run_record():
+    try:
+        with open(os.path.join(RUN, "run.json")) as handle:
+            record = json.load(handle)
+        commit, dirty, seconds = record["commit"], record["dirty"], int(record["seconds"])
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise SystemExit(f"no commit and run time of the run ({error}); run it with make signoff") from None
+    if not commit or dirty not in (True, False) or seconds < 0:
+        raise SystemExit("run.json holds no proper commit and run time")
+    return commit, dirty, seconds
 
 
 def table(by_about):
@@ -33,17 +56,26 @@ def table(by_about):
         lines = [line for line in handle if line.startswith("|")][2:]
     with open(os.path.join(RUN, "report.json")) as handle:
         verdict = json.load(handle)["verdict"]
+    commit, dirty, seconds = run_record()
     stamp = time.strftime("%Y-%m-%d", time.gmtime(os.path.getmtime(os.path.join(RUN, "report.json"))))
-    out = [f"Figures of `signoff run {CONFIG}` ({stamp}, verdict {verdict}); every figure below "
-           "says in its Status whether it comes from the schematic or an extracted layout.", "",
+    source = f"commit {commit[:12]}" + " with uncommitted changes" * dirty
+    out = [f"Figures of `signoff run {CONFIG}` on {source} ({stamp}, {seconds // 60} min {seconds % 60} s, "
+           f"verdict {verdict}); every figure below says in its Status whether it comes from the "
+           "schematic or an extracted layout. The full table, with the least and greatest value of "
+           f"each row, is `{TABLE}` after that run.", "",
            "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
     for line in lines:
-        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        cells = split(line)
+        if len(cells) != 8:
+            raise SystemExit(f"a line of {TABLE} has {len(cells)} cells, not 8: {line.strip()}")
         about, limit, worst, unit, where, _, _, status = cells
         if about not in by_about:
             raise SystemExit(f"row not in the configuration: {about}")
         name = by_about[about]["name"]
         out.append(f"| {name} | {limit} | {worst or 'none'} | {unit} | {where or '-'} | {status} |")
+    if missing := [row["name"] for about, row in by_about.items() if about not in
+                   {split(line)[0] for line in lines}]:
+        raise SystemExit(f"{TABLE} lacks the rows {', '.join(missing)}")
     return "\n".join(out)
 
 

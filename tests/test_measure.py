@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import measure  # noqa: E402
-import post  # noqa: E402
+from signals import FREQUENCY, bias_outputs, probe_runs, ramped_output, staircase, two_pole  # noqa: E402
 
 
 def bisect(function, low, high):
@@ -20,15 +20,7 @@ def bisect(function, low, high):
     return math.sqrt(low * high)
 
 
-FREQUENCY = np.logspace(2, 10, 1601)
-
-
 # phase margin
-
-def two_pole(frequency, unity=1e7, pole=1e7):
-    s = 2j * np.pi * frequency
-    return 2 * np.pi * unity / (s * (1 + s / (2 * np.pi * pole)))
-
 
 def test_margin_of_two_pole_loop_matches_closed_form():
     # unity gain at the second pole: |T| = 1 at w = 0.786 wu, margin 90 - atan(0.786)
@@ -98,16 +90,6 @@ def test_margin_rejects_a_dead_loop():
 
 # tian's probe
 
-def probe_runs(gain, output_impedance, input_admittance):
-    # driver output v_A = -H v_x + Z_o i; source from A (-) to x (+); current injected at x
-    denominator = 1 + gain + output_impedance * input_admittance
-    voltage_1 = 1 / denominator
-    current_1 = -input_admittance * voltage_1
-    voltage_2 = output_impedance / denominator
-    current_2 = 1 - input_admittance * voltage_2
-    return (voltage_1, current_1), (voltage_2, current_2)
-
-
 def test_tian_return_ratio_of_a_loaded_loop():
     s = 2j * np.pi * FREQUENCY
     gain = 200 / (1 + s / 1e5)
@@ -160,16 +142,50 @@ def test_settling_needs_a_step_inside_the_record():
         measure.settling_time(time, signal, 30e-6, 0.01)
 
 
+def test_record_that_ends_early_is_refused():
+    time = np.linspace(0, 5e-6, 501)
+    with pytest.raises(measure.MeasureError):
+        measure.record_end(time, 7e-6)
+    measure.record_end(time, 5e-6)
+    measure.record_end(np.linspace(0, 1.04e-3, 1001), 1.04e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.record_end(np.linspace(0, 1.01e-3, 1001), 1.04e-3)
+
+
+# overshoot
+
+def underdamped_step(start, height, zeta, frequency=2e6, length=10e-6, points=20001):
+    time = np.linspace(0, length, points)
+    wn = 2 * np.pi * frequency
+    wd = wn * math.sqrt(1 - zeta ** 2)
+    lag = time - start
+    response = 1 - np.exp(-zeta * wn * lag) * (np.cos(wd * lag) + zeta * wn / wd * np.sin(wd * lag))
+    return time, 0.5 + height * np.where(lag < 0, 0.0, response)
+
+
+@pytest.mark.parametrize("height", [0.3, -0.3])
+def test_overshoot_of_a_second_order_step(height):
+    # peak overshoot exp(-pi zeta / sqrt(1 - zeta^2)): 16.3% at zeta 0.5, on either sign of step
+    time, signal = underdamped_step(1e-6, height, 0.5)
+    share = measure.overshoot(time, signal, 1e-6)
+    assert share == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+
+
+@pytest.mark.parametrize("height", [0.3, -0.3])
+def test_first_order_step_has_no_overshoot(height):
+    time, signal = first_order_step(2e-6, 100e-9, height)
+    assert measure.overshoot(time, signal, 2e-6, final_window=1e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_overshoot_stays_within_its_own_edge():
+    time, signal = underdamped_step(1e-6, 0.3, 0.5)
+    back = np.where(time < 5e-6, signal, 0.5 + 0.3 * np.exp(-(time - 5e-6) / 100e-9))
+    share = measure.overshoot(time, back, 1e-6, end=5e-6, final_window=0.5e-6)
+    assert share == pytest.approx(math.exp(-math.pi * 0.5 / math.sqrt(0.75)), rel=1e-3)
+    assert measure.overshoot(time, back, 5e-6, final_window=0.5e-6) == pytest.approx(0, abs=1e-9)
+
+
 # staircase
-
-def staircase(levels, gain, offset, step=2e-6, points=400):
-    time = np.concatenate([np.linspace(i * step, (i + 1) * step, points, endpoint=False)
-                           for i in range(len(levels))])
-    shunt = np.repeat(levels, points)
-    output = gain * (shunt + offset)
-    edges = [i * step for i in range(len(levels))]
-    return time, shunt, output, list(zip(edges, edges[1:] + [time[-1]]))
-
 
 @pytest.mark.parametrize("levels", [[0.0375, 0.005, 0.0], [0.0, 0.005, 0.0375]])
 def test_staircase_picks_the_worst_plateau_in_either_order(levels):
@@ -194,12 +210,6 @@ def test_staircase_rejects_a_window_longer_than_a_plateau():
 
 
 # start-up
-
-def ramped_output(final, settle_tau=1e-6, ramp_end=1e-6):
-    time = np.linspace(0, 60e-6, 60001)
-    output = np.where(time < ramp_end, 0.0, final * (1 - np.exp(-(time - ramp_end) / settle_tau)))
-    return time, output
-
 
 def test_startup_time_of_a_settling_output():
     time, output = ramped_output(0.240)
@@ -240,14 +250,7 @@ def test_output_window_for_30_mv():
     assert high == pytest.approx(8.16 * 0.032)
 
 
-# data files and the post script
-
-def write_table(path, names, columns):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*columns):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-
+# data files
 
 def test_read_table_fails_on_missing_and_garbled_files(tmp_path):
     with pytest.raises(measure.MeasureError):
@@ -262,73 +265,7 @@ def test_read_table_fails_on_missing_and_garbled_files(tmp_path):
         measure.read_table(headless)
 
 
-def write_probe(folder, label, gain):
-    runs = probe_runs(gain, np.full(len(FREQUENCY), 1e3 + 0j), np.full(len(FREQUENCY), 1e-4 + 0j))
-    for run, (voltage, current) in zip(("voltage", "current"), runs):
-        write_table(folder / f"loop_{label}_{run}.txt", ["frequency", "vre", "vim", "ire", "iim"],
-                    [FREQUENCY, voltage.real, voltage.imag, current.real, current.imag])
-
-
-def test_post_loop_prints_each_margin(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_probe(tmp_path, "zero", two_pole(FREQUENCY) * 1.1)
-    write_probe(tmp_path, "full", two_pole(FREQUENCY, unity=2e6) * 1.1)
-    assert post.main(["loop", "--expect", "2"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["pm_zero_deg"]) == pytest.approx(51.8, abs=0.1)
-    assert float(printed["pm_full_deg"]) > 75
-
-
-def test_post_loop_fails_when_a_probe_file_is_missing(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_probe(tmp_path, "zero", two_pole(FREQUENCY))
-    assert post.main(["loop", "--expect", "2"]) == 1
-    write_probe(tmp_path, "full", two_pole(FREQUENCY))
-    (tmp_path / "loop_full_current.txt").unlink()
-    assert post.main(["loop", "--expect", "2"]) == 1
-
-
-def test_post_function_fails_without_its_data(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["function", "--edges", "0,1e-6", "--window", "1e-7"]) == 1
-
-
-def test_post_function_prints_the_worst_error(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time, shunt, output, plateaus = staircase([0.0, 0.0375, 0.02], 8.08, 0.3e-3)
-    reference = np.full(len(time), 0.8)
-    write_table(tmp_path / "function.txt", ["time", "v(inp)", "v(inn)", "v(out)", "v(ref)"],
-                [time, 0.95 + shunt / 2, 0.95 - shunt / 2, reference + output, reference])
-    assert post.main(["function", "--edges", "0,2e-6,4e-6", "--window", "5e-7"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["error_mv"]) == pytest.approx((8.08 / 8 * 0.0378 - 0.0375) * 1e3, abs=1e-4)
-
-
-def test_post_loop_allows_a_named_break_below_unity(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_probe(tmp_path, "outfb_zero", 0.5 / (1 + 1j * FREQUENCY / 1e6) * 1.1)
-    write_probe(tmp_path, "drive_zero", two_pole(FREQUENCY) * 1.1)
-    assert post.main(["loop", "--expect", "2"]) == 1
-    assert post.main(["loop", "--expect", "2", "--below-unity", "outfb"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert "pm_outfb_zero_deg" not in printed
-    assert float(printed["peak_outfb_zero_db"]) == pytest.approx(-6.02, abs=0.05)
-    assert float(printed["pm_deg"]) == pytest.approx(51.8, abs=0.1)
-
-
-def test_post_loop_fails_when_no_break_gives_a_margin(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_probe(tmp_path, "outfb_zero", 0.5 / (1 + 1j * FREQUENCY / 1e6) * 1.1)
-    assert post.main(["loop", "--expect", "1", "--below-unity", "outfb"]) == 1
-
-
 # bias start-up band
-
-def bias_outputs(settle_tau, final, late_start=1e-6):
-    time = np.linspace(0, 60e-6, 60001)
-    rise = np.where(time < late_start, 0.0, 1 - np.exp(-(time - late_start) / settle_tau))
-    return time, final * rise
-
 
 def test_band_time_of_a_first_order_start():
     time, output = bias_outputs(1e-6, 10e-6)
@@ -359,35 +296,3 @@ def test_band_time_rejects_a_dead_operating_point():
     time, output = bias_outputs(1e-6, 10e-6)
     with pytest.raises(measure.MeasureError):
         measure.band_time(time, [output], [[0.0]], 1e-6, 0.05, 2e-6)
-
-
-def test_post_bias_reads_both_ramps(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    for label, tau in (("fast", 0.5e-6), ("slow", 1e-6)):
-        time, output = bias_outputs(tau, 10e-6)
-        write_table(tmp_path / f"bias_{label}.txt",
-                    ["time", f"i_{label}_sense", f"i_{label}_filter", f"op_{label}_sense",
-                     f"op_{label}_filter"],
-                    [time, output, output, np.full(len(time), 10e-6), np.full(len(time), 10e-6)])
-    assert post.main(["bias", "--labels", "fast,slow", "--ramp-ends", "1e-6,1e-6",
-                      "--window", "2e-6"]) == 0
-    printed = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
-    values = {name: float(value) for name, value in printed if name != "settle_us"}
-    assert values["settle_slow_us"] == pytest.approx(math.log(20), rel=0.01)
-    assert values["settle_fast_us"] == pytest.approx(0.5 * math.log(20), rel=0.01)
-
-
-def test_post_startup_refuses_a_ramp_without_its_end(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time, output = ramped_output(0.240)
-    write_table(tmp_path / "startup_fast.txt", ["time", "v(out_fast)", "v(ref_fast)"],
-                [time, 0.8 + output, np.full(len(time), 0.8)])
-    assert post.main(["startup", "--labels", "fast", "--ramp-ends", "1e-6",
-                      "--shunt", "0.030", "--window", "5e-6"]) == 0
-    assert post.main(["startup", "--labels", "fast,slow", "--ramp-ends", "1e-6",
-                      "--shunt", "0.030", "--window", "5e-6"]) == 1
-
-
-def test_post_bias_fails_without_its_data(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["bias", "--labels", "fast", "--ramp-ends", "1e-6", "--window", "2e-6"]) == 1

@@ -47,7 +47,7 @@ only in the top level, so that a testbench can break each amplifier loop there.
   are degenerated for a linear range of +/-0.4 V.
 - The sense DVCC's Z+ PMOS copy is drawn 0.65% wider than its X device, to return the 0.5% of
   gain that its X loop loses at ss_cold. R_X at the XS port is 2.5 to 5.1 Ohm (block bench `sense_dc`,
-  schematic, ideal 10 uA bias), above the plan's 3 Ohm, with the gain rows met.
+  schematic, ideal 10 uA bias), above the 3 Ohm of the gain budget, with the gain rows met.
 - The sense X loop closes near 2.4 MHz at tt and acts as a second pole of the channel, so f_c
   comes from the simulated response of the whole channel. The MIM array (four 20 um units,
   3.2 pF) sits behind a 5 kOhm lead resistor and was sized for that. The 2 pF OUT load is a
@@ -66,8 +66,13 @@ nor the netlists. For the run below, the head of every bench's run deck was read
 (process, res and cap files, temperature, supply), and the mismatch samples were seen to switch
 mismatch on with a seed of their own. `tests/test_netlists.py` holds every cell to kit devices
 and wire estimates. The post scripts take their figures only from the data files that the same
-run's deck wrote, and fail where a file is missing or garbled. Rows that are not met, and parts
-not built yet, stand in `signoff/pending`.
+run's deck wrote, and fail where a file is missing or garbled or where a record ends before the
+deck's stop time. The command bench `headroom` (`scripts/headroom.py`) simulates the whole channel
+at 0.8 and 1.1 V common mode, each at zero and full-scale input, and holds every MOS of both DVCCs,
+found by reading the netlist, to 50 mV of |vds| over |vdsat|. The devices meant for triode or off
+are listed with their reasons in that script and left out, and an operating point whose bias
+outputs carry no current is refused. Rows that are not met, and parts not built yet, stand in
+`signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
 Figures of `signoff run signoff/ironshunt.toml` (2026-12-24, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout.
@@ -102,10 +107,10 @@ that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, printing its figures. |
+| `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, the bias bench and the headroom bench included, printing the line that `signoff sim` gives each row (worst figure, unit and limit). Rows with mismatch samples are left out, so the offset bench prints its figures instead. It fails when a row is missed or a run fails. |
 | `make test` | Sets up the Python environment and runs the unit tests. |
-| `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and the planted faults (about 2 minutes on 8 cores). |
-| `make crossings` | Runs the channel's benches outside CI at the crossings that the locked corners leave out (`runs/crossings.toml`). |
+| `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and with the faults that signoff plants (about 2 minutes on 8 cores), and keeps the commit and run time beside its report for `scripts/results_table.py`. |
+| `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
@@ -115,7 +120,7 @@ that failed stands in `signoff/pending`.
 |---|---|
 | ip/ | the cells, hand-written SPICE |
 | benches/ | the channel's testbenches, and block testbenches in benches/blocks/ |
-| scripts/ | the measurements that testbenches hand their data to (margin, settling, staircase error, start-up), and the writer of the table above |
+| scripts/ | the measurements that testbenches hand their data to (margin, crossing, settling, overshoot, staircase error, start-up), the headroom bench, and the writers of the table above and of `runs/crossings.md` |
 | signoff/ | the configuration, its locked limits and the pending list |
-| tests/ | unit tests, and the planted faults in tests/faults/ |
+| tests/ | unit tests, and the faults that signoff plants in tests/faults/ |
 | doc/ | the design review and the design failures |
