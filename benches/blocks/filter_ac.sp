@@ -28,5 +28,8 @@ echo "gain_lf = $&gain_lf"
 meas ac att_3mhz_db find hdb at=3meg
 meas ac att_6mhz_db find hdb at=6meg
 meas ac att_15mhz_db find hdb at=15meg
+meas ac level_10mhz_db find hdb at=10meg
+let rejection_db = h0 - level_10mhz_db
+echo "rejection_db = $&rejection_db"
 .endc
 .end

@@ -1,0 +1,37 @@
+sense z+ output resistance at the top of the output swing
+
+vdd vdd 0 {vdd}
+xbias vdd 0 ibias ibspare ironshunt_bias
+xspare ibspare ibspare 0 0 sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+vref refs 0 0.8
+rref refs ref 50
+vp inps 0 0.81875
+vn inns 0 0.78125
+rp inps inp 100
+rn inns inn 100
+vout out 0 1.1
+xdut vdd 0 inp inn ref out xs xs ibias ironshunt_sense
+
+* OUT is held at 1.09 and 1.11 V with full-scale input, and the z+ current is what the
+* source takes beyond the current of R
+.control
+foreach cm 0.8 1.1
+  let vpa = $cm + 0.01875
+  let vna = $cm - 0.01875
+  alter vp dc = $&vpa
+  alter vn dc = $&vna
+  alter vout dc = 1.09
+  op
+  let t_za = @r.xdut.xrl0.rbody[i] + i(vout)
+  set za = $&t_za
+  alter vout dc = 1.11
+  op
+  let zb = @r.xdut.xrl0.rbody[i] + i(vout)
+  let iz_ua = zb*1e6
+  let rz_mohm = 0.02/($za - zb)/1e6
+  echo "at vcm $cm V"
+  echo "iz_ua = $&iz_ua"
+  echo "rz_mohm = $&rz_mohm"
+end
+.endc
+.end
