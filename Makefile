@@ -2,6 +2,8 @@ PYTHON ?= python3
 VENV := build/venv
 CONFIG := signoff/ironshunt.toml
 BENCHES := function gain offset ac step power noise startup loop_sense loop_filter bias headroom
+# block benches that give a row of their own
+ROW_BLOCKS := sense_z filter_ac
 # two simulations at once on the shared machine
 JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -18,11 +20,11 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python -m pytest -q tests
 
-# the whole channel at the typical corner, every bench once, one line a row; rows that need
+# the whole channel at the typical corner, every bench and row block once, one line a row; rows that need
 # mismatch samples are left out, so a bench with no other row prints its figures instead
 typical: $(VENV)/ready
 	@mkdir -p build/typical; status=0; \
-	for bench in $(BENCHES); do \
+	for bench in $(BENCHES) $(ROW_BLOCKS); do \
 	  log=build/typical/$$bench.log; \
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j $(JOBS) > $$log 2>&1 || status=1; \
 	  grep '^row ' $$log || grep "^$$bench " $$log || cat $$log; \
@@ -43,7 +45,7 @@ clean:
 # the crossings that the locked corners leave out, outside CI; each call of signoff sim empties
 # its folder, so its printed lines and values are copied out before the next one
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
-CROSSING_BENCHES := $(BENCHES) sense_dc filter_dc
+CROSSING_BENCHES := $(BENCHES) $(ROW_BLOCKS) sense_dc filter_dc
 RECORD := build/crossings
 crossings: $(VENV)/ready
 	@rm -rf $(RECORD); mkdir -p $(RECORD); \

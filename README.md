@@ -110,6 +110,7 @@ that failed stands in `signoff/pending`.
 | `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, the bias bench and the headroom bench included, printing the line that `signoff sim` gives each row (worst figure, unit and limit). Rows with mismatch samples are left out, so the offset bench prints its figures instead. It fails when a row is missed or a run fails. |
 | `make test` | Sets up the Python environment and runs the unit tests. |
 | `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and with the faults that signoff plants (about 2 minutes on 8 cores), and keeps the commit and run time beside its report for `scripts/results_table.py`. |
+| `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
 | `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
 
 `.ci/run` runs `make test` and then `signoff run` on each configuration in `signoff/`.
