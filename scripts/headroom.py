@@ -21,7 +21,6 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timest
 # devices meant for triode or off, left out of the margin
 EXEMPT = {
     ("ironshunt_dvcc_sense", "xmla"): "triode on purpose, it sets the source-drain voltage of the mirror",
-    ("ironshunt_dvcc_filter", "xmcd"): "gate capacitor of the lead network, drain and source on VSS",
 }
 
 
