@@ -84,12 +84,16 @@ foreach vs 0 0.0375
 end
 alter ix dc = 0
 
-* operating point at full scale, vcm 0.8
-alter vp dc = 0.81875
-alter vn dc = 0.78125
-op
-echo "nodes: ibias $&v(ibias) ty $&v(xdut.xdvcc.ty) tx $&v(xdut.xdvcc.tx) dy1 $&v(xdut.xdvcc.dy1) dy2 $&v(xdut.xdvcc.dy2) dr $&v(xdut.xdvcc.dr) dxf $&v(xdut.xdvcc.dxf) d $&v(xdut.xdvcc.d) s1 $&v(xdut.xdvcc.s1) s2 $&v(xdut.xdvcc.s2) pg $&v(xdut.xdvcc.pg) ng $&v(xdut.xdvcc.ng) in $&v(xdut.xdvcc.in) xp $&v(xdut.xdvcc.xp) zp $&v(xdut.xdvcc.zp) xn $&v(xdut.xdvcc.xn) zn $&v(xdut.xdvcc.zn) xs $&v(xs) out $&v(out)"
-echo "bias: pb $&v(xdut.xdvcc.pb) vbt $&v(xdut.xdvcc.vbt) pc $&v(xdut.xdvcc.pc) nla $&v(xdut.xdvcc.nla) vbb $&v(xdut.xdvcc.vbb) vbnc $&v(xdut.xdvcc.vbnc) vbpc $&v(xdut.xdvcc.vbpc) vcy $&v(xdut.xdvcc.vcy) vcx $&v(xdut.xdvcc.vcx) vbp $&v(xdut.xdvcc.vbp) vbn $&v(xdut.xdvcc.vbn)"
+* operating points at full scale, both ends of the common mode
+foreach cm 0.8 1.1
+  let vpa = $cm + 0.01875
+  let vna = $cm - 0.01875
+  alter vp dc = $&vpa
+  alter vn dc = $&vna
+  op
+  echo "nodes at vcm $cm: ibias $&v(ibias) ty $&v(xdut.xdvcc.ty) tx $&v(xdut.xdvcc.tx) dy1 $&v(xdut.xdvcc.dy1) dy2 $&v(xdut.xdvcc.dy2) dr $&v(xdut.xdvcc.dr) dxf $&v(xdut.xdvcc.dxf) d $&v(xdut.xdvcc.d) s1 $&v(xdut.xdvcc.s1) s2 $&v(xdut.xdvcc.s2) pg $&v(xdut.xdvcc.pg) ng $&v(xdut.xdvcc.ng) in $&v(xdut.xdvcc.in) xp $&v(xdut.xdvcc.xp) zp $&v(xdut.xdvcc.zp) xn $&v(xdut.xdvcc.xn) zn $&v(xdut.xdvcc.zn) xs $&v(xs) out $&v(out)"
+  echo "bias at vcm $cm: pb $&v(xdut.xdvcc.pb) vbt $&v(xdut.xdvcc.vbt) pc $&v(xdut.xdvcc.pc) nla $&v(xdut.xdvcc.nla) vbb $&v(xdut.xdvcc.vbb) vbnc $&v(xdut.xdvcc.vbnc) vbpc $&v(xdut.xdvcc.vbpc) vcy $&v(xdut.xdvcc.vcy) vcx $&v(xdut.xdvcc.vcx) vbp $&v(xdut.xdvcc.vbp) vbn $&v(xdut.xdvcc.vbn)"
+end
 show m : id vgs vds vth vdsat gm gds
 
 * supply current from a transient, zero then full scale at vcm 0.8
