@@ -6,19 +6,19 @@ xmbn pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 
 xmbp pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ pmos bias diode
 
 * tails
-xmta1 sa1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 ad=18.56 as=20.88 pd=148.64 ps=167.2 $ 80 uA tail
-xmta2 sa2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 ad=18.56 as=20.88 pd=148.64 ps=167.2 $ 80 uA tail
-xmtb1 sb1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 ad=18.56 as=20.88 pd=148.64 ps=167.2 $ 80 uA tail
-xmtb2 sb2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=128 l=2 nf=8 ad=18.56 as=20.88 pd=148.64 ps=167.2 $ 80 uA tail
+xmta1 sa1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=6 ad=13.92 as=16.24 pd=111.48 ps=130.06 $ 60 uA tail
+xmta2 sa2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=6 ad=13.92 as=16.24 pd=111.48 ps=130.06 $ 60 uA tail
+xmtb1 sb1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=6 ad=13.92 as=16.24 pd=111.48 ps=130.06 $ 60 uA tail
+xmtb2 sb2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=2 nf=6 ad=13.92 as=16.24 pd=111.48 ps=130.06 $ 60 uA tail
 
-* degenerated input pairs, 80 uA through 5k holds them linear to 0.4 V
+* degenerated input pairs, 60 uA through 6.7k holds them linear to 0.4 V
 xma1 DRIVE Y1 sa1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ small drain on drive
 xma2 mir Y2 sa2 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ matched to ma1
-xra sa1 sa2 VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ 5k degeneration
+xra sa1 sa2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.4 $ 6.7k degeneration
 xmb1 mir XFB sb1 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ matched to ma1
 xmb2 DRIVE REF sb2 VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ matched to ma1
-xrb sb1 sb2 VSS sky130_fd_pr__res_high_po w=0.69 l=10 $ 5k degeneration
-xml1 mir mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ 160 uA diode
+xrb sb1 sb2 VSS sky130_fd_pr__res_high_po w=0.69 l=13.4 $ 6.7k degeneration
+xml1 mir mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ 120 uA diode
 xml2 DRIVE mir VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=0.5 nf=4 ad=6.96 as=8.7 pd=51.48 ps=64.35 $ mirror output
 
 * indirect compensation from x into the low-impedance source of the y1 device, whose drain is drive
