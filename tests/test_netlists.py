@@ -105,3 +105,41 @@ def test_checker_passes_a_clean_cell():
     text = (".subckt probe a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29\n"
             "+ pd=2.58 ps=2.58 $ unit\nc1 a 0 20f\n.ends probe\n")
     assert problems(text) == []
+
+
+def geometry(text, instance):
+    """Model and drawn size of one device, as a tuple that equal devices share."""
+    for line in logical_lines(text):
+        fields = line.split()
+        if fields[0].lower() == instance:
+            nodes = [field for field in fields[1:] if "=" not in field]
+            parameters = dict(field.lower().split("=", 1) for field in fields[1:] if "=" in field)
+            return (nodes[-1],) + tuple(parameters.get(key, "1") for key in ("w", "l", "nf"))
+    raise AssertionError(f"{instance} is not in the cell")
+
+
+# each current copy is drawn exactly as the device whose current it copies
+COPIES = [
+    ("ironshunt_dvcc_sense", "xmp", "xmpz"),
+    ("ironshunt_dvcc_sense", "xmpc", "xmpzc"),
+    ("ironshunt_dvcc_sense", "xmn", "xmnz"),
+    ("ironshunt_dvcc_sense", "xmnc", "xmnzc"),
+    ("ironshunt_dvcc_filter", "xmp", "xmpc"),
+    ("ironshunt_dvcc_filter", "xmpk", "xmpck"),
+    ("ironshunt_dvcc_filter", "xmn", "xmnc"),
+    ("ironshunt_dvcc_filter", "xmnk", "xmnck"),
+]
+
+
+@pytest.mark.parametrize("cell, device, copy", COPIES, ids=lambda item: str(item))
+def test_copies_are_drawn_equal(cell, device, copy):
+    text = open(os.path.join(ROOT, "ip", f"{cell}.spice")).read()
+    assert geometry(text, device) == geometry(text, copy)
+
+
+def test_geometry_tells_a_wider_copy():
+    text = (".subckt probe a b\nxa a b 0 0 sky130_fd_pr__pfet_01v8_lvt w=186 l=6.45 nf=6 ad=1 as=1 pd=1 ps=1\n"
+            "xb a b 0 0 sky130_fd_pr__pfet_01v8_lvt w=187.2 l=6.45 nf=6 ad=1 as=1 pd=1 ps=1\n.ends probe\n")
+    assert geometry(text, "xa") != geometry(text, "xb")
+    with pytest.raises(AssertionError):
+        geometry(text, "xc")
