@@ -22,7 +22,7 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timest
 EXEMPT = {
     ("ironshunt_dvcc_sense", "xmla"): "triode on purpose, it sets the source-drain voltage of the mirror",
     ("ironshunt_dvcc_sense", "xmca"): "triode on purpose, it sets the source-drain voltage of the x and z+ pmos",
-    ("ironshunt_dvcc_sense", "xmcc"): "gate capacitor on pg, drain and source on VDD",
+    ("ironshunt_dvcc_sense", "xmcc"): "gate capacitor behind the lead resistor on pg, drain and source on VDD",
 }
 
 
