@@ -72,9 +72,9 @@ xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.64 l=6 ad=0.4756 as=0.4756
 
 * compensation
 xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pf, ng follows pg above the floating-pair pole
-xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 1.6 mhz
+xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
-xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=480 l=5 nf=16 ad=69.6 as=76.56 pd=484.64 ps=529.58 $ gate capacitor, 20 pf
+xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=5 nf=16 ad=31.9 as=35.09 pd=222.1 ps=242.7 $ gate capacitor, 9 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent; the copy gates on pg set the dominant pole
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match

@@ -10,6 +10,7 @@ xc3 CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc4 CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc5 CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 xc6 CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
+xc7 CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ unit
 
 * wire estimates
 cwcf CF VSS 20f
