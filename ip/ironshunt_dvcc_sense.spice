@@ -8,7 +8,7 @@ xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 
 xmpt vbt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmtb vbt vbt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail cascode bias
 xmbc pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=15 l=3 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ mpc replica at full-scale density
+xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica at full-scale density
 xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4.55 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ triode, sets mp vsd
 xmpn vbnc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ x and z n cascode bias
@@ -74,17 +74,17 @@ xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.64 l=6 ad=0.4756 as=0.4756
 xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pf, ng follows pg above the floating-pair pole
 xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
-xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=5 nf=16 ad=31.9 as=35.09 pd=222.1 ps=242.7 $ gate capacitor, 9 pf, sets the x loop margin and the channel's f_c
+xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=260 l=5 nf=16 ad=37.7 as=41.47 pd=262.5 ps=286.8 $ gate capacitor, 11 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent; the copy gates on pg set the dominant pole
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
-xmpc X pc xp VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 $ cascode
+xmpc X pc xp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnc X vbnc xn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
 xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 108 um2 for copy offset, lvt so that pg - ng stays above two vdsat
 
 * z+ copy
 xmpz zp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ copy of mp
-xmpzc Z pc zp VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.48 $ cascode
+xmpzc Z pc zp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnzc Z vbnc zn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
 xmnz zn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ copy of mn
 
