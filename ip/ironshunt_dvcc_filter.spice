@@ -26,10 +26,10 @@ xcc X sa1 sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ about 6 pF, sets the second pol
 cwd DRIVEFB VSS 20f $ wire estimate
 
 * class-ab control
-xmip DRIVEFB pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=2 ad=18.56 as=37.12 pd=129.16 ps=258.32 $ 40 uA, keeps the ng pole above 60 MHz
+xmip DRIVEFB pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=144 l=2 nf=2 ad=20.88 as=41.76 pd=145.16 ps=290.32 $ 45 uA, keeps the ng pole above 60 MHz
 xmcp ng vbp DRIVEFB DRIVEFB sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ own well, no body effect
 xmcn DRIVEFB vbn ng VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ gm near mcp so that ng follows drive
-xmin ng IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=2 nf=2 ad=9.28 as=18.56 pd=65.16 ps=130.32 $ 40 uA sink
+xmin ng IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=2 nf=2 ad=10.44 as=20.88 pd=73.16 ps=146.32 $ 45 uA sink
 xmpr1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mp replica, a quarter
 xmpr2 vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ mcp replica
 xmvp vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
