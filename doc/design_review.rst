@@ -4,9 +4,13 @@ Design review
 The architecture was reviewed before circuit work by reviewers who had only the specification
 and the architecture, and again later from the same two documents. Each finding below was worked
 by hand from the architecture and its budgets. The architecture was corrected for every finding of
-the first review, and the design answers each finding of the second. The last column names the bench, row or test
-that covers the finding, and says plainly where that part is not built yet. Every such part also
-stands in ``signoff/pending``.
+the first review, and the design answers each finding of the second. The first channel was then
+reviewed with simulations of its committed netlists at the three locked corners and at the seven
+crossings of ``runs/crossings.toml``, and its failing cases are the third table. The changed DVCCs
+that answer them were described in a page of their own and reviewed, before any circuit work, by a
+reviewer who had only that page and the specification; the last table holds its findings. The
+last column of each table names the bench, row or test that covers the finding, and says plainly
+where that part is not built yet or not met. Every such part also stands in ``signoff/pending``.
 
 First review
 ------------
@@ -133,3 +137,167 @@ Second review
      - ``loop_filter`` prints the margin at both breaks, at zero and full scale, and every
        reading is held to the row ``pm_filter``. A break whose return ratio never reaches 0 dB
        prints its peak and no margin, and the run fails if no break gives one.
+
+Review of the first channel
+---------------------------
+
+Figures in this table come from the schematic, from ``make signoff`` at the three locked corners
+on the commit that the README's table names, unless a crossing is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The sense X loop crossed 0 dB at 1.52 to 1.64 MHz at tt, so f_c came from the transistor
+       loops and not from R C_eff, the locked corners looked centred only because both loops
+       run on the constant-gm bias, and the crossings of passives against transistors spread to
+       1.815.
+     - major
+     - Not met. Three sense DVCCs were designed for 8 MHz (see the design failures): the
+       symmetrical DVCC with bled diode loads reached 9 to 11 MHz with an offset of 10.5 mV, the
+       same with drain cascodes 3.0 to 4.3 MHz with 2.1 to 2.2 mV, and the telescopic DVCC
+       1.3 to 2.0 MHz with the offset met. With pfet_01v8_lvt mirror loads the per-path load
+       offset is about 2 pi f_p C_d sigma(dV_T) / G1, so a load pole fast enough for 8 MHz costs
+       more offset than the 2.0 mV row leaves. The product keeps the telescopic DVCC, with a
+       3 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 2.45 to
+       4.23 MHz with 63.6 degrees or more. f_c is still shaped by this loop, and the pg gate
+       capacitor was sized to centre it (1.306, 1.513 and 1.723 MHz, geometric mean 1.500 MHz
+       against the window's 1.539 MHz).
+     - Row ``sense_crossing`` (in the pending list with its figure), rows ``pm_sense`` and
+       ``bandwidth``, and ``make crossings`` (``runs/crossings.md``).
+   * - 2
+     - The filter cell's own transimpedance was only 3.4 dB down at 10 MHz, because the MIM array
+       sat behind a follower that crossed 0 dB at 3.7 to 6.3 MHz, and the channel overshot a
+       3.75 mV step by 1.6 to 3.6% and a full-scale step by up to 8.7%.
+     - major
+     - A new filter DVCC: 60 uA degenerated pairs into one DRIVE node, a Monticelli class-AB
+       stage with a 45 uA floating pair and 40 um2 output devices, indirect compensation from
+       OUT into the source of the Y1 device, and seven 20 um MIM units straight on CF with no
+       lead resistor. Its loop crosses at 16.4 to 28.5 MHz with 63.2 degrees or more, the
+       filter cell is 14.8 to 19.6 dB down at 10 MHz, and the channel overshoots by at most
+       0.47%.
+     - Rows ``filter_crossing``, ``pm_filter``, ``filter_rejection`` (block bench
+       ``filter_ac``, OUT fed by a Norton current with 20 MOhm and 0.3 pF) and ``overshoot``
+       (3.75 and 37.5 mV steps, up and down).
+   * - 3
+     - At 1.62 V and 1.1 V common mode the Y1 cascode xmcy1 of the sense DVCC was in triode at
+       full scale, because pg sat one X PMOS V_SG below VDD, and alpha fell from 0.997 to
+       0.985. The tail cascodes were in triode at 0.8 V common mode.
+     - major
+     - The X and Z+ PMOS are drawn 264/4.55 (same area, about 70 mV less V_SG at full scale), the
+       pair tails run at about 72 uA on lower-density tail devices, and the pair drain gap comes
+       from an nfet_01v8_lvt in strong inversion. The least sense margin is 66.8 mV at tt and
+       52.3 mV at ss_cold. At ff_hot the load cascode xmlc2 keeps only 42.9 mV at zero input,
+       because the mirror cascode bias trades that margin against xml2 at ss_cold.
+     - Row ``headroom`` (command bench ``headroom``, every DVCC device at 0.8 and 1.1 V common
+       mode, zero and full scale), in the pending list for ff_hot, and ``make crossings``.
+   * - 4
+     - At ff, 105 C, 1.62 V and OUT = 1.1 V the Z+ cascode xmpzc was 126 mV into triode, and R_Z
+       fell to 0.36 MOhm, because its gate came from a 3 uA diode that did not follow the
+       class-AB peak.
+     - major
+     - The X and Z+ cascode gate comes from a replica at full-scale current density on a triode
+       device, and the cascodes are 400/4. R_Z is 10.4 to 27.3 MOhm at the locked corners. At
+       ff, 105 C, 1.62 V the two PMOS of the Z+ stack need more than the 0.52 V between VDD and
+       OUT, and xmpzc stays in triode there (a crossing, listed).
+     - Rows ``z_resistance`` (block bench ``sense_z`` with the channel's bias) and ``headroom``,
+       and ``make crossings``.
+   * - 5
+     - The Z+ copy drawn 0.65% wide added a constant gain to cancel a loss that moved from 0.36
+       to 1.59% over the corners, and moved the mean offset.
+     - major
+     - The copy is drawn equal, and the loss was mended at its causes (input headroom, R_X of
+       1.4 to 5.0 Ohm, R_Z). Gain is 7.967 to 7.978 and gain with mismatch 7.8985 at worst.
+     - Rows ``gain`` and ``gain_mismatch``, and ``tests/test_netlists.py``, which holds every X,
+       Z+ and Z- copy to the size of the device that it copies.
+   * - 6
+     - Three deliberate errors in a copy of ``scripts/post.py`` passed every test, short records
+       passed, ``sense_op`` printed nothing, the filter_loop block bench's readings were nowhere,
+       the start-up patch needed fuzz, ``make crossings`` kept only the last corner, and the
+       documents cited a document that is not in the project.
+     - minor
+     - ``tests/test_post.py`` runs each post end to end on records with known answers. Each of
+       the three errors was applied to a copy and failed at least one test (a doubled
+       settle_us, the best margin printed in place of the worst, OUT and REF swapped). Every
+       post takes the bench's end time and refuses a shorter record. ``sense_op`` is replaced by
+       the ``headroom`` bench. The filter_loop block bench reads 22.6 MHz and 70.3 degrees at
+       tt, 16.3 MHz and 83.1 degrees at ss_cold, and 28.3 MHz and 62.4 degrees at ff_hot. Both
+       fault patches apply with ``git apply --check``, ``make crossings`` keeps every corner, and
+       ``requirements.txt`` lists numpy and pytest.
+     - ``make test``, and the README's table and ``runs/crossings.md``, each of which names its
+       commit.
+
+Review of the changed DVCCs
+---------------------------
+
+The page given to the reviewer described the changed DVCCs as follows. The sense DVCC became a
+symmetrical (current-mirror) OTA: two nfet_01v8_lvt pairs of about 950 um2 a device with their
+bodies on their sources and cascoded tails, pfet_01v8_lvt diode loads bled by pfet_01v8 sources,
+one load mirrored into PG and the other through an NMOS mirror into NG, a Monticelli floating
+pair between them, and cascoded X and Z+ PMOS of about 400 um2 drawn equal, compensated on PG
+for a 10 MHz crossing. The filter DVCC became degenerated lvt pairs on one DRIVE node, a
+Monticelli class-AB stage with 40 um2 output devices, Z- copies through degenerated cascoded
+mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM straight on CF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With 4.05 pF of X and Z+ gate on PG the sense loop cannot cross above 6.2 MHz at tt and
+       5.1 MHz at ss, 105 C, and the bled diode loads put a pole at 6.7 to 13 MHz.
+     - blocker
+     - Confirmed in simulation. The symmetrical DVCC with small, strongly inverted X devices and
+       a PG capacitor reached 9 to 11 MHz but failed offset (finding 2). The product keeps the
+       telescopic sense DVCC and misses 8 MHz (third table, case 1).
+     - Row ``sense_crossing``, in the pending list.
+   * - 2
+     - pfet_01v8_lvt matches 2.5 times worse than the input pairs (13.89 mV um), so the loads
+       alone take the offset past 2.0 mV.
+     - blocker
+     - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do
+       not fit at 1.62 V and 1.1 V common mode. The product's telescopic DVCC keeps 720 um2
+       lvt loads behind cascodes and gives 1.77 mV.
+     - Row ``offset`` (30 samples at 0.8 and 1.1 V).
+   * - 3
+     - The uncascoded mirror A copies 2 to 8% high, 0.67 to 2.8 mV at the input.
+     - major
+     - The symmetrical DVCCs cascoded both mirrors. The product's telescopic DVCC has one
+       cascoded mirror with its cascode bias from a replica.
+     - Row ``offset``; the mean is under 0.2 mV.
+   * - 4
+     - With 7.7 pF of MIM, res and cap high at 105 C give 1.15 MHz, under the 1.19 MHz floor.
+     - major
+     - Seven 20 um units (5.7 pF) with the channel centred at 1.500 MHz over the locked
+       corners. The crossings of passives against transistors still spread wider than the
+       window (pure R C from the kit's equations: ``passives`` block bench).
+     - Row ``bandwidth`` and ``make crossings``, listed under ``crossings``.
+   * - 5
+     - 15 MHz at 60 degrees is beyond the two-stage limit with 40 uA tails.
+     - major
+     - Indirect compensation into the Y1 source sets the crossing by g_X Cc / (C_DRIVE (C_L +
+       Cc)) rather than by Gm1, and 60 uA tails with a 45 uA floating pair give 16.4 MHz or more
+       with 63.2 degrees.
+     - Rows ``filter_crossing`` and ``pm_filter``.
+   * - 6
+     - The X/Z+ copy mismatch and the R ratio use 1.77% of the 2% gain window at 3 sigma.
+     - minor
+     - The product's copies stay at 1200 um2. Gain with mismatch is 7.8985 at worst.
+     - Row ``gain_mismatch``.
+   * - 7
+     - The floating pair carries 13.3 uA against 5 uA in its replicas, so the X quiescent moves.
+     - minor
+     - Applies to the symmetrical DVCC, which was not kept. In the filter the floating pair and
+       its replicas are scaled together.
+     - Row ``pm_filter`` and the ``filter_dc`` block bench.

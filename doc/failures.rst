@@ -141,7 +141,7 @@ channel's bandwidth stays centred (1428 um2 gave 1.169 MHz at ss, 105 C, 1000 um
 2.02 MHz at ff, -20 C). The larger tails lowered the first-stage gain, so R_X at block level is
 2.5 to 5.1 Ohm instead of the budget's 3 Ohm, and at ss_cold and 1.1 V the Y cascodes leave the
 gain 0.4% low. The Z+ PMOS copy is drawn 0.65% wider than the X device to return that loss,
-which costs about 0.1 mV of mean offset. This DVCC is the product's sense DVCC.
+which costs about 0.1 mV of mean offset. The telescopic DVCC mended below grew out of it.
 
 Gain spread row with no value
 -----------------------------
@@ -168,3 +168,93 @@ R_G and R lifts REF, and the REF gate of the X/REF pair turns that into positive
 about 0.08 T. The open-loop system of that break is then itself unstable, and a block bench saw
 the reading flip sign. Fix: the loop benches hold REF stiff. That path only lowers the real loop
 gain, so the margin they read errs on the safe side.
+
+Symmetrical sense DVCC with bled diode loads
+--------------------------------------------
+
+The first design for an 8 MHz X loop was a symmetrical OTA: both lvt pairs into pfet_01v8_lvt
+diode loads bled by pfet_01v8 sources, one load mirrored into pg and the other through an NMOS
+mirror into ng, and small X and Z+ PMOS in strong inversion with a capacitor on pg. It crossed
+0 dB at 9.0 to 11.2 MHz with 60.1 to 69 degrees at the three corners, but its offset was
+10.5 mV (30 samples, ss_cold, sigma 3.26 mV), R_Z 0.6 to 0.9 MOhm, and the floating pair
+collapsed at ss_cold (xmcn 109 mV short). Cause: each diode node carries about 0.8 pF of pair
+drain, and a load pole near 30 MHz then needs a load transconductance whose mismatch, referred
+through G1, is at least about 1.1 mV a path with the kit's pfet_01v8_lvt (13.89 mV um).
+Smaller bleeds did not help, since the pair drains, not the bleeds, load the node. Not kept.
+
+Symmetrical sense DVCC with drain cascodes
+------------------------------------------
+
+The second design put lvt cascodes, biased from the Y tail across a threshold gap, between the
+joined pair drains and the diode loads, so that the loads could grow, and ran 80 uA tails. It
+crossed at 3.0 to 4.3 MHz with 60.0 degrees at worst, and met gain and gain with mismatch, but
+its offset was 2.09 to 2.20 mV (sigma 0.60 to 0.64 mV), over the 2.0 mV row, with headroom down
+to -123 mV at ff_hot and R_Z 1.2 to 4.7 MOhm. A 0.14 V cascode gap also left the pairs at the
+edge of saturation, where alpha moved from 1.010 to 0.986 over the common-mode range. Cause: the
+same bound as above with a smaller node capacitance still leaves about 0.23 mV a path at a 20 MHz
+load pole, which with the pairs, the NMOS mirror and the filter's Z- mismatch passes 2.0 mV. Not
+kept.
+
+Telescopic sense DVCC mended for headroom
+-----------------------------------------
+
+The third design kept the telescopic DVCC and mended its headroom at 1.62 V. With the X and Z+
+PMOS drawn equal at 186/6.45 the Y1 cascode xmcy1 went to -37 mV at ss_cold, since the full-scale
+V_SG of 0.85 V left pg too low. Fix: the same area drawn 264/4.55. Doubled tails at the old
+current density did not fit under the pair source at 0.8 V common mode (0.40 V needed in 0.35 V),
+so the tails went to a quarter of the density. A 120/2 Z+ cascode gave only 7 MOhm. The class-AB
+NMOS moved to lvt, which opened pg - ng from 0.04 to 0.12 V at ss_cold. Doubling the pair current
+lifted the crossing to 3.6 to 4.3 MHz with only 45 to 48 degrees, and a 3600 um2 gate capacitor
+on pg was needed for 60 degrees, so the crossing stayed at 1.3 to 2.0 MHz. This met every locked
+row.
+
+Sense X loop held back by ng and the mirror node
+------------------------------------------------
+
+Read with ac runs on the internal nodes, the telescopic DVCC's X loop had two non-dominant
+poles. The floating pair runs at about 0.5 uA and drives 1.3 pF of NMOS gates, so ng lagged pg by
+28 degrees at 1 MHz and the NMOS half of the output arrived late. The load mirror node d, with
+two 720 um2 lvt gates at 0.26 mS, sat at 6.9 MHz. Fix: a 3 pF MIM capacitor from pg to ng makes
+ng follow pg, and the pg capacitor sits behind 5 kOhm for a lead zero. Without the pg capacitor
+the loop crossed at 3.5 to 5.6 MHz with only 43 to 51 degrees, from the mirror pole. Smaller
+mirrors lifted that pole but cost offset (1.95 to 2.21 mV at 140/2.55) or headroom (xml1 39 mV at
+100/1.8). The mirror pole therefore sets the crossing at 2.5 to 4.2 MHz.
+
+Cutoff pulled low by an overdamped sense loop
+---------------------------------------------
+
+With the lead network and a 2400 um2 pg capacitor the X loop had 75 to 87 degrees, and the
+channel's f_3dB fell to 1.138 MHz at ss_cold, under the 1.19 MHz limit, where the peaking of the
+old loop had lifted it. Fix: a 1300 um2 capacitor, which leaves 63.6 degrees or more and puts
+f_3dB at 1.306, 1.513 and 1.723 MHz (geometric mean 1.500 MHz). Note that this capacitor now
+sets f_c along with R and C.
+
+Filter DVCC with indirect compensation
+--------------------------------------
+
+The new filter DVCC went through these failures before its first cut. Pairs of 16/0.5 left
+12 mV on the tails, and mp ran at a V_DSAT of 0.38 V (widened). A floating pair raised to 20 uA
+without scaling its devices moved the X idle current and dropped the crossing from 15.7 to
+10.7 MHz (devices scaled with the current). Moving g_X onto the NMOS cut I_os from 248 to 175 nA
+but dropped the crossing to 10.9 MHz, since ng follows DRIVE only by gm_cp / gm_cn (made about
+equal). Cc into the source of the REF device gave 18 to 28 degrees at ff_hot (kept at the Y1
+source). An lvt Z- mirror was 79 mV short of saturation at ff_hot (now pfet_01v8, which also
+halved I_os). Narrow-diode cascode biases drifted with temperature, -90 mV at ff, 105 C, 1.62 V
+(now a resistor and a cascode replica). With five MIM units the channel was centred but the
+follower had 55.5 degrees at ff_hot (seven units kept).
+
+Filter margin lost to the sense cascodes
+----------------------------------------
+
+Lengthening the sense X and Z+ cascodes to 400/4 for R_Z added drain capacitance on OUT, and the
+filter loop fell to 59.975 degrees at ff_hot, under the 60 degree row. Neither a smaller or larger
+Cc, nor a lead resistor in series with the MIM array, nor a capacitor on DRIVE helped. Fix: the
+floating pair went from 40 to 45 uA, which gives 63.2 degrees at ff_hot and keeps 16.4 MHz at
+ss_cold. At 50 uA the ss_cold crossing fell to 14.5 MHz, under 15 MHz.
+
+Fault patch on the old resistor units
+-------------------------------------
+
+After the resistor units were redrawn at 5.73 by 42.86 um, the planted fault ``rg_half_open``
+no longer applied, and the fault check reported an error. Fix: the patch was redrawn on the new
+line.

@@ -1,5 +1,5 @@
 resistor string and mim array alone, for the pure r c cutoff at each corner
-.param units=9 fixed=2.6p
+.param units=7 fixed=3.8p
 .csparam units={units} fixed={fixed}
 
 * the four 2.5 kOhm units of R, read with 10 uA
@@ -13,7 +13,8 @@ xr4 r3 0 0 sky130_fd_pr__res_high_po w=5.73 l=42.86
 vc top 0 dc 0.8 ac 1
 xc top 0 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* fixed is the capacitance at CF and OUT that does not follow the mim corner
+* fixed is the capacitance at CF and OUT that does not follow the mim corner: C_eff of the
+* filter cell at tt from its f_3dB in filter_ac (9.44 pF) less the seven units
 .control
 op
 let r_ohm = v(rt)/10u
