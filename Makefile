@@ -20,13 +20,13 @@ $(VENV)/ready: requirements.txt
 test: $(VENV)/ready
 	python -m pytest -q tests
 
-# the whole channel at the typical corner, every bench and row block once, one line a row; rows that need
-# mismatch samples are left out, so a bench with no other row prints its figures instead
+# the whole channel at the typical corner, every bench and row block once, with the mismatch
+# samples of the rows that ask for them, one line a row
 typical: $(VENV)/ready
 	@mkdir -p build/typical; status=0; \
 	for bench in $(BENCHES) $(ROW_BLOCKS); do \
 	  log=build/typical/$$bench.log; \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 -j $(JOBS) > $$log 2>&1 || status=1; \
+	  signoff sim $(CONFIG) $$bench --corner tt -j $(JOBS) > $$log 2>&1 || status=1; \
 	  grep '^row ' $$log || grep "^$$bench " $$log || cat $$log; \
 	done; exit $$status
 

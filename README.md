@@ -132,7 +132,7 @@ that failed stands in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, the bias bench and the headroom bench included, printing the line that `signoff sim` gives each row (worst figure, unit and limit). Rows with mismatch samples are left out, so the offset bench prints its figures instead. It fails when a row is missed or a run fails. |
+| `make typical` | Sets up the Python environment and runs every bench of the whole channel once at the typical corner, the bias, headroom and row block benches included, with the 30 mismatch samples of the rows that ask for them, and prints the line that `signoff sim` gives each row (worst figure, unit and limit). It fails when a row is missed or a run fails, so it fails while a row stands in `signoff/pending`. |
 | `make test` | Sets up the Python environment and runs the unit tests. |
 | `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and with the faults that signoff plants (the run time of the last run is in the table above), and keeps the commit and run time beside its report for `scripts/results_table.py`. |
 | `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
