@@ -9,14 +9,14 @@ xmpt vbt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58
 xmtb vbt vbt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail cascode bias
 xmbc pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
 xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica at full-scale density
-xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4.55 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ triode, sets mp vsd
+xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.55 l=4.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ triode, sets mp vsd, about even with mpc at ss_cold for r_z
 xmpn vbnc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ x and z n cascode bias
 
 * load cascode bias, tracks the mirror vsg
 xmbl vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmla nla vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ triode, sets mirror vsd
-xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ load cascode replica
+xmla nla vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ triode, sets mirror vsd
+xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ load cascode replica, low density so that the mirror vsd shrinks when hot
 
 * bleed bias
 xmbb vbb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
@@ -54,9 +54,9 @@ xmcx d vcx dxf tx sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd
 xmsdc d vbnc sd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches minc vds
 xmsd sd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 uA, balances the floating pair
 xml1 s1 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ 720 um2 for offset
-xmlc1 d vbpc s1 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ load cascode
+xmlc1 d vbpc s1 VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ load cascode, wide for a low vsg
 xml2 s2 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ 720 um2 for offset
-xmlc2 pg vbpc s2 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ load cascode
+xmlc2 pg vbpc s2 VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ load cascode, wide for a low vsg
 
 * class-ab control
 xmcp ng vbp pg VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ floating pair, wide for a low vsg
