@@ -20,7 +20,7 @@ xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=
 
 * bleed bias
 xmbb vbb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmbbd vbb vbb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bleed reference
+xmbbd vbb vbb VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ bleed reference, wide so that vbb leaves xmbb its vds at ss, -20 c
 
 * tails
 xmty ty1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=28 ad=73.08 as=78.3 pd=512.12 ps=548.7 $ 3000 um2 for tail match, 70 uA for g1
@@ -35,10 +35,10 @@ xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 p
 xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
 
 * bleed, keeps most pair current out of the mirror
-xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 28 uA at tt, low gm for offset
-xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 28 uA at tt, low gm for offset
-xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 uA at tt, low-side bleed
-xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 uA at tt, low-side bleed
+xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
+xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
+xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
+xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
 
 * pair cascodes, gates ride on the tails
 xmpy vcy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
@@ -74,7 +74,7 @@ xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.64 l=6 ad=0.4756 as=0.4756
 xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pf, ng follows pg above the floating-pair pole
 xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
-xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=260 l=5 nf=16 ad=37.7 as=41.47 pd=262.5 ps=286.8 $ gate capacitor, 11 pf, sets the x loop margin and the channel's f_c
+xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.7812 pd=254.64 ps=286.47 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent; the copy gates on pg set the dominant pole
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
