@@ -9,18 +9,18 @@ xmpt vbt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58
 xmtb vbt vbt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail cascode bias
 xmbc pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
 xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica at full-scale density
-xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.4 l=4.55 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ triode, sets mp vsd
+xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.55 l=4.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ triode, sets mp vsd, about even with mpc at ss_cold for r_z
 xmpn vbnc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ x and z n cascode bias
 
 * load cascode bias, tracks the mirror vsg
 xmbl vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmla nla vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12.5 l=5 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ triode, sets mirror vsd
-xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=27 l=2 ad=7.83 as=7.83 pd=54.58 ps=54.58 $ load cascode replica
+xmla nla vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ triode, sets mirror vsd
+xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ load cascode replica, low density so that the mirror vsd shrinks when hot
 
 * bleed bias
 xmbb vbb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmbbd vbb vbb VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ bleed reference
+xmbbd vbb vbb VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ bleed reference, wide so that vbb leaves xmbb its vds at ss, -20 c
 
 * tails
 xmty ty1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=28 ad=73.08 as=78.3 pd=512.12 ps=548.7 $ 3000 um2 for tail match, 70 uA for g1
@@ -35,10 +35,10 @@ xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 p
 xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
 
 * bleed, keeps most pair current out of the mirror
-xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 28 uA at tt, low gm for offset
-xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=84 l=15 ad=24.36 as=24.36 pd=168.58 ps=168.58 $ 28 uA at tt, low gm for offset
-xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 uA at tt, low-side bleed
-xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=48 l=15 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 16 uA at tt, low-side bleed
+xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
+xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
+xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
+xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
 
 * pair cascodes, gates ride on the tails
 xmpy vcy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
@@ -54,9 +54,9 @@ xmcx d vcx dxf tx sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd
 xmsdc d vbnc sd VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches minc vds
 xmsd sd IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 uA, balances the floating pair
 xml1 s1 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ 720 um2 for offset
-xmlc1 d vbpc s1 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ load cascode
+xmlc1 d vbpc s1 VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ load cascode, wide for a low vsg
 xml2 s2 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=29 as=34.8 pd=202.9 ps=243.48 $ 720 um2 for offset
-xmlc2 pg vbpc s2 VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38 $ load cascode
+xmlc2 pg vbpc s2 VDD sky130_fd_pr__pfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18 $ load cascode, wide for a low vsg
 
 * class-ab control
 xmcp ng vbp pg VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ floating pair, wide for a low vsg
@@ -74,7 +74,7 @@ xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.64 l=6 ad=0.4756 as=0.4756
 xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pf, ng follows pg above the floating-pair pole
 xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
-xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=260 l=5 nf=16 ad=37.7 as=41.47 pd=262.5 ps=286.8 $ gate capacitor, 11 pf, sets the x loop margin and the channel's f_c
+xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.7812 pd=254.64 ps=286.47 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent; the copy gates on pg set the dominant pole
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
