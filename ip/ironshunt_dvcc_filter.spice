@@ -32,7 +32,7 @@ xmcn DRIVEFB vbn ng VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=
 xmin ng IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=2 nf=2 ad=10.44 as=20.88 pd=73.16 ps=146.32 $ 45 uA sink
 xmpr1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mp replica, a quarter
 xmpr2 vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ mcp replica
-xmvp vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA
+xmvp vbp nv VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA, sparse for a low vdsat
 xmvn vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2 uA
 xmnr2 vbn vbn nr1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=3.78 ps=3.78 $ mcn replica
 xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ mn replica, a quarter
@@ -43,18 +43,18 @@ xmbcn vcn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=
 xmcbn vcn vcn vcs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ replica of mnk
 xrcbn vcs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 0.25 V across, sets the vds of mn
 xmbcp vcp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 uA
-xrcbp VDD vcr VSS sky130_fd_pr__res_high_po w=0.35 l=170 $ 0.3 V across, sets the vsd of mp
-xmcbp vcp vcp vcr VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=0.5 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ replica of mpk
+xrcbp VDD vcr VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 0.23 V across at tt, sets the vsd of the z- mirror
+xmcbp vcz vcz vcr VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ replica of the pmos cascodes
 
 * x stage
 xmp xp DRIVEFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 9 uA idle, 40 um2
-xmpk X vcp xp VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ cascode
+xmpk X vcp xp VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, wide for a low vdsat hot
 xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8 $ 9 uA idle, 40 um2
 xmnk X vcn xn VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 
 * z- copy of mp, inverted by a degenerated nmos mirror
 xmpc zpc DRIVEFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ copy of mp
-xmpck zp vcp zpc VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ copy of mpk
+xmpck zp vcp zpc VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ copy of mpk
 xmnzdk zp vcn zpa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 xmnzd zpa zp zpr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ diode, 32 um2, low vdsat
 xrnzd zpr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.5k, cuts the mirror mismatch
@@ -65,12 +65,17 @@ xrnzm znr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ matched to rnzd
 * z- copy of mn, inverted by a degenerated pmos mirror
 xmnc znc ng VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8 $ copy of mn
 xmnck zq vcn znc VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of mnk
-xmpzdk zq vcp zqa VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ cascode
+xmpzdk zq vcz zqa VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, on vcz
 xmpzd zqa zq zqr VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.63 $ diode, 40 um2, low vdsat
 xrpzd VDD zqr VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.5k, cuts the mirror mismatch
-xmpzmk ZN vcp zqm VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ cascode
+xmpzmk ZN vcz zqm VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, on vcz
 xmpzm zqm zq zqs VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.63 $ sources the mn copy
 xrpzm VDD zqs VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ matched to rpzd
 cwp zp VSS 10f $ wire estimate
 cwq zq VSS 10f $ wire estimate
+
+* sink reference and cascode split
+xmvq nv pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2 uA
+xmvd nv nv VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own diode, kept off nr1 where vbn coupled into vbp
+xrcs vcz vcp VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 25 to 35 mV more vsd for mp than for the z- mirror
 .ends ironshunt_dvcc_filter
