@@ -32,6 +32,8 @@ xmcn DRIVEFB vbn ng VSS sky130_fd_pr__nfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=
 xmin ng IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=2 nf=2 ad=10.44 as=20.88 pd=73.16 ps=146.32 $ 45 uA sink
 xmpr1 pr1 pr1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ mp replica, a quarter
 xmpr2 vbp vbp pr1 pr1 sky130_fd_pr__pfet_01v8_lvt w=6.4 l=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ mcp replica
+xmvq nv pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2 uA
+xmvd nv nv VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own diode, kept off nr1 where vbn coupled into vbp
 xmvp vbp nv VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 2 uA, sparse for a low vdsat
 xmvn vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2 uA
 xmnr2 vbn vbn nr1 VSS sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2 ad=0.348 as=0.348 pd=3.78 ps=3.78 $ mcn replica
@@ -44,6 +46,7 @@ xmcbn vcn vcn vcs VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.5
 xrcbn vcs VSS VSS sky130_fd_pr__res_high_po w=0.35 l=110 $ 0.25 V across, sets the vds of mn
 xmbcp vcp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=3.2 l=2 ad=0.928 as=0.928 pd=6.98 ps=6.98 $ 2 uA
 xrcbp VDD vcr VSS sky130_fd_pr__res_high_po w=0.35 l=125 $ 0.23 V across at tt, sets the vsd of the z- mirror
+xrcs vcz vcp VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 25 to 35 mV more vsd for mp than for the z- mirror
 xmcbp vcz vcz vcr VDD sky130_fd_pr__pfet_01v8_lvt w=12.8 l=0.5 ad=3.712 as=3.712 pd=26.18 ps=26.18 $ replica of the pmos cascodes
 
 * x stage
@@ -73,9 +76,4 @@ xmpzm zqm zq zqs VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.
 xrpzm VDD zqs VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ matched to rpzd
 cwp zp VSS 10f $ wire estimate
 cwq zq VSS 10f $ wire estimate
-
-* sink reference and cascode split
-xmvq nv pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6.4 l=2 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 2 uA
-xmvd nv nv VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ own diode, kept off nr1 where vbn coupled into vbp
-xrcs vcz vcp VSS sky130_fd_pr__res_high_po w=0.35 l=13 $ 25 to 35 mV more vsd for mp than for the z- mirror
 .ends ironshunt_dvcc_filter
