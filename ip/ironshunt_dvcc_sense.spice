@@ -68,10 +68,10 @@ xmpr2 vbp vbp pr1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64
 xmvp vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 uA
 xmvn vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xmnr2 vbn vbn nr1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mcn replica
-xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.64 l=6 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ mn replica, eleventh
+xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.27 l=12 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ mn replica, eleventh
 
 * compensation
-xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=38 l=38 $ 3 pf, ng follows pg above the floating-pair pole
+xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.4 pf, ng follows pg above the floating-pair pole
 xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
 xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.7812 pd=254.64 ps=286.47 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
@@ -80,13 +80,13 @@ xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
 xmpc X pc xp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnc X vbnc xn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
-xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 108 um2 for copy offset, lvt so that pg - ng stays above two vdsat
+xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 432 um2 for copy offset, lvt so that pg - ng stays above two vdsat
 
 * z+ copy
 xmpz zp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ copy of mp
 xmpzc Z pc zp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnzc Z vbnc zn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
-xmnz zn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=18 l=6 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ copy of mn
+xmnz zn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ copy of mn
 
 * wire estimates
 cwd d VSS 20f
