@@ -68,7 +68,7 @@ xmpr2 vbp vbp pr1 VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64
 xmvp vbp IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 uA
 xmvn vbn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xmnr2 vbn vbn nr1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mcn replica
-xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.27 l=12 ad=0.4756 as=0.4756 pd=3.86 ps=3.86 $ mn replica, eleventh
+xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.27 l=12 ad=0.9483 as=0.9483 pd=7.12 ps=7.12 $ mn replica, eleventh
 
 * compensation
 xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.4 pf, ng follows pg above the floating-pair pole
