@@ -8,7 +8,7 @@ ROW_BLOCKS := sense_z filter_ac
 JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test typical signoff crossings clean
+.PHONY: all test typical signoff crossings offset-budget clean
 
 all: test
 
@@ -62,3 +62,10 @@ crossings: $(VENV)/ready
 	done; done; \
 	date +%s > $(RECORD)/ended; \
 	python3 scripts/crossings_table.py $(RECORD) runs/crossings.md
+
+# offset sigma from each DVCC device's sensitivity at ff_hot and 1.1 V common mode, outside CI
+BUDGET_CORNER := ff_hot
+offset-budget: $(VENV)/ready
+	python3 scripts/offset_budget.py write build/offset_budget
+	signoff sim runs/offset_budget.toml sensitivity --corner $(BUDGET_CORNER) --samples 0 > build/offset_budget/sim.log 2>&1 || { cat build/offset_budget/sim.log; exit 1; }
+	python3 scripts/offset_budget.py sum build/signoff/offset_budget.sim.sensitivity/spec/sensitivity/$(BUDGET_CORNER)/run.log

@@ -1,0 +1,58 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import offset_budget  # noqa: E402
+
+CELL = """.subckt ironshunt_dvcc_sense VDD VSS Y1 Y2 REF X XFB Z IBIAS
+xmy1 dy1 Y1 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=1 as=1 pd=1 ps=1 $ pair
+xr a b VSS sky130_fd_pr__res_high_po w=5.73 l=42.86
+xml1 s1 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=1 as=1 pd=1 ps=1
+.ends ironshunt_dvcc_sense
+"""
+
+
+def test_probe_puts_a_source_on_each_gate_and_leaves_resistors():
+    text, devices = offset_budget.probe_cell(CELL, "ironshunt_dvcc_sense")
+    assert [tag for tag, *_ in devices] == ["sense_xmy1", "sense_xml1"]
+    assert devices[0][2] == pytest.approx(950) and devices[1][2] == pytest.approx(720)
+    assert "xmy1 dy1 g_sense_xmy1 ty ty" in text and "v_sense_xmy1 g_sense_xmy1 Y1 dc 0" in text
+    assert "v_sense_xml1 g_sense_xml1 d dc 0" in text
+    assert "xr a b VSS" in text and "v_sense_xr" not in text
+
+
+def test_probe_refuses_a_device_without_size_and_a_cell_without_mos():
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.probe_cell("xm1 d g s b sky130_fd_pr__nfet_01v8 l=1\n", "ironshunt_dvcc_sense")
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.probe_cell("xr a b VSS sky130_fd_pr__res_high_po w=1 l=1\n", "ironshunt_dvcc_sense")
+
+
+def test_budget_has_known_answer_and_worst_first_in_both_orders():
+    small = "sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 100 0.5\n"
+    large = "sens filter_xmp sky130_fd_pr__pfet_01v8_lvt 25 -0.2\n"
+    for lines in ([small, large], [large, small]):
+        rows = offset_budget.budget(lines)
+        assert [row[1] for row in rows] == ["filter_xmp", "sense_xmy1"]
+        assert rows[0][0] == pytest.approx(0.2 * 13.89 / 5)
+        assert rows[1][0] == pytest.approx(0.5 * 5.456 / 10)
+    report = offset_budget.report(offset_budget.budget([small, large]))
+    total = math.hypot(0.2 * 13.89 / 5, 0.5 * 5.456 / 10)
+    assert report[0] == f"sigma_mv = {total:.4f}"
+    assert report[1] == f"three_sigma_mv = {3 * total:.4f}"
+
+
+@pytest.mark.parametrize("lines", [
+    [],
+    ["ngspice ran\n"],
+    ["sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 100\n"],
+    ["sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 100 nan-ish\n"],
+    ["sens sense_xr nokit__res 100 0.5\n"],
+    ["sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 0 0.5\n"],
+])
+def test_budget_refuses_a_missing_or_garbled_log(lines):
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.budget(lines)
