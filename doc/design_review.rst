@@ -159,16 +159,17 @@ on the commit that the README's table names, unless a crossing is named.
        run on the constant-gm bias, and the crossings of passives against transistors spread to
        1.815.
      - major
-     - Not met. Three sense DVCCs were designed for 8 MHz (see the design failures): the
+     - Not met. Three sense DVCCs were designed for 8 MHz (Design failures, from the symmetrical
+       DVCC with bled diode loads on): the
        symmetrical DVCC with bled diode loads reached 9 to 11 MHz with an offset of 10.5 mV, the
        same with drain cascodes 3.0 to 4.3 MHz with 2.1 to 2.2 mV, and the telescopic DVCC
        1.3 to 2.0 MHz with the offset met. With pfet_01v8_lvt mirror loads the per-path load
        offset is about 2 pi f_p C_d sigma(dV_T) / G1, so a load pole fast enough for 8 MHz costs
        more offset than the 2.0 mV row leaves. The product keeps the telescopic DVCC, with a
-       3 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 2.45 to
-       4.23 MHz with 63.6 degrees or more. f_c is still shaped by this loop, and the pg gate
-       capacitor was sized to centre it (1.306, 1.513 and 1.723 MHz, geometric mean 1.500 MHz
-       against the window's 1.539 MHz).
+       7.4 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 2.05
+       to 3.44 MHz with 64.7 degrees or more. f_c is still shaped by this loop, and the pg gate
+       capacitor was sized to centre it (1.351, 1.562 and 1.754 MHz, geometric mean 1.539 MHz,
+       the window's own).
      - Row ``sense_crossing`` (in the pending list with its figure), rows ``pm_sense`` and
        ``bandwidth``, and ``make crossings`` (``runs/crossings.md``).
    * - 2
@@ -179,9 +180,9 @@ on the commit that the README's table names, unless a crossing is named.
      - A new filter DVCC: 60 uA degenerated pairs into one DRIVE node, a Monticelli class-AB
        stage with a 45 uA floating pair and 40 um2 output devices, indirect compensation from
        OUT into the source of the Y1 device, and seven 20 um MIM units straight on CF with no
-       lead resistor. Its loop crosses at 16.4 to 28.5 MHz with 63.2 degrees or more, the
-       filter cell is 14.8 to 19.6 dB down at 10 MHz, and the channel overshoots by at most
-       0.47%.
+       lead resistor. Its loop crosses at 16.1 to 27.6 MHz with 64.0 degrees or more, the
+       filter cell is 14.9 to 19.7 dB down at 10 MHz, and the channel overshoots by at most
+       0.40%.
      - Rows ``filter_crossing``, ``pm_filter``, ``filter_rejection`` (block bench
        ``filter_ac``, OUT fed by a Norton current with 20 MOhm and 0.3 pF) and ``overshoot``
        (3.75 and 37.5 mV steps, up and down).
@@ -192,20 +193,22 @@ on the commit that the README's table names, unless a crossing is named.
      - major
      - The X and Z+ PMOS are drawn 264/4.55 (same area, about 70 mV less V_SG at full scale), the
        pair tails run at about 72 uA on lower-density tail devices, and the pair drain gap comes
-       from an nfet_01v8_lvt in strong inversion. The least sense margin is 66.8 mV at tt and
-       52.3 mV at ss_cold. At ff_hot the load cascode xmlc2 keeps only 42.9 mV at zero input,
-       because the mirror cascode bias trades that margin against xml2 at ss_cold.
+       from an nfet_01v8_lvt in strong inversion. The mirror cascodes are 800/1 on a replica of
+       lower density, whose V_SG gap widens when hot. The least margin of either DVCC is 67.8 mV
+       at tt, 55.6 mV at ss_cold and 53.1 mV at ff_hot. At 1.62 V with res low and -20 C the Y1
+       cascode keeps 22.5 mV (a crossing, listed).
      - Row ``headroom`` (command bench ``headroom``, every DVCC device at 0.8 and 1.1 V common
-       mode, zero and full scale), in the pending list for ff_hot, and ``make crossings``.
+       mode, zero and full scale), and ``make crossings``.
    * - 4
      - At ff, 105 C, 1.62 V and OUT = 1.1 V the Z+ cascode xmpzc was 126 mV into triode, and R_Z
        fell to 0.36 MOhm, because its gate came from a 3 uA diode that did not follow the
        class-AB peak.
      - major
      - The X and Z+ cascode gate comes from a replica at full-scale current density on a triode
-       device, and the cascodes are 400/4. R_Z is 10.4 to 27.3 MOhm at the locked corners. At
-       ff, 105 C, 1.62 V the two PMOS of the Z+ stack need more than the 0.52 V between VDD and
-       OUT, and xmpzc stays in triode there (a crossing, listed).
+       device, and the cascodes are 400/4. R_Z is 11.0 to 31.0 MOhm at the locked corners. At
+       1.62 V and 105 C the two PMOS of the Z+ stack need more than the 0.52 V between VDD and
+       OUT, and xmpzc stays in triode there (crossings, listed with R_Z of 0.5 to 5.6 MOhm at the
+       four 1.62 V crossings).
      - Rows ``z_resistance`` (block bench ``sense_z`` with the channel's bias) and ``headroom``,
        and ``make crossings``.
    * - 5
@@ -213,7 +216,7 @@ on the commit that the README's table names, unless a crossing is named.
        to 1.59% over the corners, and moved the mean offset.
      - major
      - The copy is drawn equal, and the loss was mended at its causes (input headroom, R_X of
-       1.4 to 5.0 Ohm, R_Z). Gain is 7.967 to 7.978 and gain with mismatch 7.8985 at worst.
+       1.2 to 4.2 Ohm, R_Z). Gain is 7.964 to 7.971 and gain with mismatch 7.887 at worst.
      - Rows ``gain`` and ``gain_mismatch``, and ``tests/test_netlists.py``, which holds every X,
        Z+ and Z- copy to the size of the device that it copies.
    * - 6
@@ -226,8 +229,8 @@ on the commit that the README's table names, unless a crossing is named.
        the three errors was applied to a copy and failed at least one test (a doubled
        settle_us, the best margin printed in place of the worst, OUT and REF swapped). Every
        post takes the bench's end time and refuses a shorter record. ``sense_op`` is replaced by
-       the ``headroom`` bench. The filter_loop block bench reads 22.6 MHz and 70.3 degrees at
-       tt, 16.3 MHz and 83.1 degrees at ss_cold, and 28.3 MHz and 62.4 degrees at ff_hot. Both
+       the ``headroom`` bench. The filter_loop block bench reads 22.3 MHz and 70.1 degrees at
+       tt, 16.0 MHz and 83.0 degrees at ss_cold, and 27.5 MHz and 63.2 degrees at ff_hot. Both
        fault patches apply with ``git apply --check``, ``make crossings`` keeps every corner, and
        ``requirements.txt`` lists numpy and pytest.
      - ``make test``, and the README's table and ``runs/crossings.md``, each of which names its
@@ -268,7 +271,8 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - blocker
      - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do
        not fit at 1.62 V and 1.1 V common mode. The product's telescopic DVCC keeps 720 um2
-       lvt loads behind cascodes and gives 1.77 mV.
+       lvt loads behind cascodes, and the channel gives 1.95 mV at ff_hot, over the 1.8 mV
+       budget, with 20% of its variance in those loads (``make offset-budget``).
      - Row ``offset`` (30 samples at 0.8 and 1.1 V).
    * - 3
      - The uncascoded mirror A copies 2 to 8% high, 0.67 to 2.8 mV at the input.
@@ -279,7 +283,7 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
    * - 4
      - With 7.7 pF of MIM, res and cap high at 105 C give 1.15 MHz, under the 1.19 MHz floor.
      - major
-     - Seven 20 um units (5.7 pF) with the channel centred at 1.500 MHz over the locked
+     - Seven 20 um units (5.7 pF) with the channel centred at 1.539 MHz over the locked
        corners. The crossings of passives against transistors still spread wider than the
        window (pure R C from the kit's equations: ``passives`` block bench).
      - Row ``bandwidth`` and ``make crossings``, listed under ``crossings``.
@@ -287,13 +291,14 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - 15 MHz at 60 degrees is beyond the two-stage limit with 40 uA tails.
      - major
      - Indirect compensation into the Y1 source sets the crossing by g_X Cc / (C_DRIVE (C_L +
-       Cc)) rather than by Gm1, and 60 uA tails with a 45 uA floating pair give 16.4 MHz or more
-       with 63.2 degrees.
+       Cc)) rather than by Gm1, and 60 uA tails with a 45 uA floating pair give 16.1 MHz or more
+       with 64.0 degrees.
      - Rows ``filter_crossing`` and ``pm_filter``.
    * - 6
      - The X/Z+ copy mismatch and the R ratio use 1.77% of the 2% gain window at 3 sigma.
      - minor
-     - The product's copies stay at 1200 um2. Gain with mismatch is 7.8985 at worst.
+     - The product's PMOS copies stay at 1200 um2 and the NMOS copies grew to 432 um2. Gain
+       with mismatch is 7.887 at worst.
      - Row ``gain_mismatch``.
    * - 7
      - The floating pair carries 13.3 uA against 5 uA in its replicas, so the X quiescent moves.

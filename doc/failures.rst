@@ -258,3 +258,62 @@ Fault patch on the old resistor units
 After the resistor units were redrawn at 5.73 by 42.86 um, the planted fault ``rg_half_open``
 no longer applied, and the fault check reported an error. Fix: the patch was redrawn on the new
 line.
+
+Sense headroom traded between corners
+-------------------------------------
+
+The mirror cascodes of the sense DVCC kept 42.9 mV at ff_hot while the mirror devices kept
+52.3 mV at ss_cold. Moving the mirror's source-drain voltage with its triode replica, or
+widening either the cascodes or their replica alone, only moved margin from one corner to the
+other (the sum grew by 7 to 10 mV). Fix: 800/1 cascodes on a 240/2 replica, whose V_SG gap to
+the cascodes widens when hot, with the triode device re-centred, which gives 54.2 and 64.5 mV.
+For the Z+ stack at 1.62 V and 105 C, a longer triode device in the cascode replica lifted
+xmpzc to between -17 and +29 mV at ff, 105 C, 1.62 V but dropped R_Z at ss_cold to 5.9 MOhm, a
+regular-vt replica put xmpzc at -88 mV, and 500/5 cascodes cost 3 to 4 degrees of the X loop.
+None was kept, and the Z+ stack stays out of saturation at the hot 1.62 V crossings.
+
+Filter stacks short of headroom at 1.62 V and 105 C
+----------------------------------------------------
+
+At ff, 105 C, 1.62 V the filter's Z- PMOS mirror cascode had -43 mV and the X PMOS cascode
+-20 mV, since the PMOS stacks and the mirror degeneration share 0.52 V. Wider cascodes on one
+shared gate still left 35 mV on one stack. Fix: 64/0.5 cascodes with the bias split in two, so
+that the X stack gets 25 to 35 mV more than the degenerated mirror. Feeding the class-AB sink
+of the replica from the NMOS replica diode dropped the filter loop to 55.9 degrees at ff_hot,
+because that gate coupled ng into the floating pair's gates. Fix: the sink has a diode of its
+own. Every filter device now keeps 58 mV or more at every corner and crossing.
+
+Offset figure moved by the order of the devices
+-----------------------------------------------
+
+With the three new bias devices of the filter appended at the end of the subcircuit, the
+offset row read 1.734 mV at ff_hot. Placed in their own groups it read 2.009 mV, over the
+2.0 mV limit, with no change to the circuit. Cause: the fixed seeds give each device its draw in
+netlist order, so a new device re-deals the draws of every device after it, and a 3 sigma from
+30 samples carries about 13% of sampling error. Fix: the devices stay in their own groups, the
+offset is judged by the sensitivity budget of ``make offset-budget``, which does not depend on
+the draws, and the design was changed until both agreed under 2.0 mV (next section).
+
+Offset at the limit after the faster filter
+-------------------------------------------
+
+The faster filter runs its 40 um2 X devices and Z- copies at 14.5 uA of idle current at
+ff_hot, and their copy mismatch took the channel's offset sigma to about 0.65 mV. Growing the
+sense class-AB NMOS and its copy from 108 to 432 um2, with the pg to ng capacitor grown from 3
+to 7.4 pF, took the offset row at ff_hot to 1.95 mV and left every other row met. Sense pairs of
+1425 um2 gave 1.83 mV but 59.9 degrees in the X loop at ss_cold and 37.8 mV on the Y1 cascode;
+drawn longer instead of wider they cost the mirror cascode at ff_hot 23 mV. Filter X devices of
+80 um2 dropped the filter loop to 12.5 MHz at ss_cold and 55.4 degrees at ff_hot. Four tries at
+a flatter filter idle current (a 40 uA floating pair, the replica sink fed from IBIAS, a
+cascoded feed, longer bias devices) moved it from 4.8 to 14.5 uA over the corners at best to
+5.3 to 15.1 uA, because the replica currents rise 13% faster than the bias and the two replica
+sides disagree at ss_cold. Not mended: the offset stays at 1.95 mV, over the 1.8 mV budget.
+
+Bandwidth window at the crossings
+---------------------------------
+
+Centred on the three locked corners, the channel's f_3dB runs from 1.214 MHz at ss, 105 C,
+1.62 V with res and cap high to 2.030 MHz at ss, -20 C, 1.62 V with res and cap low, which
+misses the 1.99 MHz limit. Cause: the spread is 1.672, exactly the window's, and pure R C from
+the kit's equations already spreads 1.656 between the same two crossings, so no centring on the
+locked corners keeps both ends in. Not mended: listed under ``crossings``.
