@@ -208,6 +208,16 @@ lifted the crossing to 3.6 to 4.3 MHz with only 45 to 48 degrees, and a 3600 um2
 on pg was needed for 60 degrees, so the crossing stayed at 1.3 to 2.0 MHz. This met every locked
 row.
 
+Overshoot of the small steps at ff_hot
+-------------------------------------
+
+With the telescopic sense DVCC mended for headroom and the new filter, the channel overshot the
+3.75 mV steps by 1.4 to 2.4% at ff_hot, against 1%, while tt and ss_cold stayed under 0.4%. The
+filter was not the cause: 80 or 60 uA filter tails and an added capacitor on DRIVE left the
+overshoot where it was. Cause: the sense X loop had only 61.7 degrees at ff_hot and zero scale,
+and its closed-loop peaking sat on top of the filter pole. Mended with the pg to ng capacitor and
+the lead network of the next section, after which the overshoot is at most 0.47%.
+
 Sense X loop held back by ng and the mirror node
 ------------------------------------------------
 
@@ -317,3 +327,27 @@ Centred on the three locked corners, the channel's f_3dB runs from 1.214 MHz at 
 misses the 1.99 MHz limit. Cause: the spread is 1.672, exactly the window's, and pure R C from
 the kit's equations already spreads 1.656 between the same two crossings, so no centring on the
 locked corners keeps both ends in. Not mended: listed under ``crossings``.
+
+Channel power over its budget with 80 uA filter tails
+-----------------------------------------------------
+
+With the new filter's 80 uA tails and the mended sense DVCC the channel drew 1.30 mW at tt,
+over the project's 1.2 mW budget. Fix: 60 uA tails with the degeneration raised to 6.7 kOhm for
+the same +/-0.4 V range, which gives 1.16 mW. It cost the filter loop 2.3 degrees at ff_hot,
+which the 45 uA floating pair later returned.
+
+Filter loop bench failing on a break below 0 dB
+-----------------------------------------------
+
+With indirect compensation the filter's return ratio broken at OUTFB never reaches 0 dB, and
+the filter_loop block bench failed, because its post was not told that this break may stay
+under unity (the channel bench ``loop_filter`` was). Fix: the block bench takes the same option,
+and the DRIVE break gives the margin.
+
+A MIM unit lost in a commit
+---------------------------
+
+One commit left the filter cell with six MIM units instead of seven, from an experiment that was
+not undone. The filter loop then read 57.1 degrees at ff_hot, under the 60 degree row, which is
+how it was found. Fix: the seventh unit was restored, and a test now holds the passives bench to
+the cell's unit count and both block benches to the cells' resistor units.

@@ -14,6 +14,8 @@ import os
 import re
 import sys
 
+from headroom import HeadroomError, logical_lines
+
 CELLS = ("ironshunt_dvcc_sense", "ironshunt_dvcc_filter")
 PARENTS = ("ironshunt_sense", "ironshunt_filter", "ironshunt_bias", "ironshunt")
 PARENT_OF = {"ironshunt_dvcc_sense": "xsense", "ironshunt_dvcc_filter": "xfilter"}
@@ -33,29 +35,30 @@ class BudgetError(Exception):
     """The budget cannot be made."""
 
 
-def size(line, key):
-    match = re.search(rf"\s{key}=([0-9.eE+-]+)", line)
-    if not match:
-        raise BudgetError(f"no {key}= in: {line}")
-    return float(match.group(1))
-
-
 def probe_cell(text, cell):
-    """The cell with a gate source on every kit MOS, and the (tag, model, area) of each."""
+    """The cell with a gate source on every kit MOS, and the (tag, model, area, instance) of each."""
+    try:
+        logical = logical_lines(text)
+    except HeadroomError as error:
+        raise BudgetError(str(error)) from None
     lines, devices = [], []
-    for line in text.splitlines():
+    for line in logical:
         fields = line.split()
         model = next((field for field in fields if field.startswith("sky130_fd_pr__")), "")
-        if fields and fields[0].lower().startswith("x") and model in PELGROM:
-            instance = fields[0].lower()
-            tag = f"{cell[len('ironshunt_dvcc_'):]}_{instance}"
-            gate = fields[2]
-            fields[2] = f"g_{tag}"
-            lines.append(" ".join(fields))
-            lines.append(f"v_{tag} g_{tag} {gate} dc 0")
-            devices.append((tag, model, size(line, "w") * size(line, "l"), instance))
-        else:
+        if not (fields[0].startswith("x") and model in PELGROM):
             lines.append(line)
+            continue
+        parameters = dict(field.split("=", 1) for field in fields if "=" in field)
+        try:
+            area = float(parameters["w"]) * float(parameters["l"])
+        except (KeyError, ValueError):
+            raise BudgetError(f"no w= and l= in: {line}") from None
+        instance = fields[0]
+        tag = f"{cell[len('ironshunt_dvcc_'):]}_{instance}"
+        gate = fields[2]
+        fields[2] = f"g_{tag}"
+        lines += [" ".join(fields), f"v_{tag} g_{tag} {gate} dc 0"]
+        devices.append((tag, model, area, instance))
     if not devices:
         raise BudgetError(f"{cell} holds no kit MOS")
     return "\n".join(lines) + "\n", devices

@@ -143,3 +143,23 @@ def test_geometry_tells_a_wider_copy():
     assert geometry(text, "xa") != geometry(text, "xb")
     with pytest.raises(AssertionError):
         geometry(text, "xc")
+
+
+def resistor_units(text):
+    return {(geometry_of[1], geometry_of[2]) for geometry_of in
+            (geometry(text, line.split()[0].lower()) for line in logical_lines(text)
+             if "res_high_po" in line)}
+
+
+# the block benches copy the channel's passives, so they must follow the cells
+def test_block_benches_use_the_cells_resistor_units_and_mim_count():
+    sense = open(os.path.join(ROOT, "ip", "ironshunt_sense.spice")).read()
+    units = resistor_units(sense)
+    assert len(units) == 1
+    for bench in ("passives.sp", "filter_fixture.spice"):
+        assert resistor_units(open(os.path.join(ROOT, "benches", "blocks", bench)).read()) == units, bench
+    cell = open(os.path.join(ROOT, "ip", "ironshunt_filter.spice")).read()
+    count = len(re.findall(r"^xc\d+ CF VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20", cell, flags=re.M))
+    passives = open(os.path.join(ROOT, "benches", "blocks", "passives.sp")).read()
+    assert count > 0
+    assert re.search(r"^\.param units=(\d+)", passives, flags=re.M)[1] == str(count)

@@ -19,9 +19,16 @@ def test_probe_puts_a_source_on_each_gate_and_leaves_resistors():
     text, devices = offset_budget.probe_cell(CELL, "ironshunt_dvcc_sense")
     assert [tag for tag, *_ in devices] == ["sense_xmy1", "sense_xml1"]
     assert devices[0][2] == pytest.approx(950) and devices[1][2] == pytest.approx(720)
-    assert "xmy1 dy1 g_sense_xmy1 ty ty" in text and "v_sense_xmy1 g_sense_xmy1 Y1 dc 0" in text
+    assert "xmy1 dy1 g_sense_xmy1 ty ty" in text and "v_sense_xmy1 g_sense_xmy1 y1 dc 0" in text
     assert "v_sense_xml1 g_sense_xml1 d dc 0" in text
-    assert "xr a b VSS" in text and "v_sense_xr" not in text
+    assert "xr a b vss" in text and "v_sense_xr" not in text
+
+
+def test_probe_joins_continuations_and_ignores_comments():
+    text = ("xm1 d g s b sky130_fd_pr__nfet_01v8 w=4 $ w=400 in a comment\n"
+            "+ l=2 ad=1 as=1 pd=1 ps=1\n")
+    _, devices = offset_budget.probe_cell(text, "ironshunt_dvcc_filter")
+    assert devices == [("filter_xm1", "sky130_fd_pr__nfet_01v8", 8.0, "xm1")]
 
 
 def test_probe_refuses_a_device_without_size_and_a_cell_without_mos():

@@ -38,9 +38,14 @@ only in the top level, so that a testbench can break each amplifier loop there.
 
 ## Design notes
 
+Every figure in these notes comes from the schematic. Row figures come from the `make signoff` run
+that the table of results names, the figures of the crossings from `runs/crossings.md` (its own
+commit, with the same cells), and the others from the block bench or make target named beside them,
+run on the cells of that same commit at tt, ss_cold and ff_hot.
+
 - The bias is a constant-gm beta multiplier with a res_high_po resistor. It gives 10.4 uA into
-  each DVCC at tt, 7.8 uA at ss_cold and 14.8 uA at ff_hot, and every current inside the DVCCs
-  follows it.
+  each DVCC at tt, 7.8 uA at ss_cold and 14.8 uA at ff_hot (block bench `bias_dc`), and every
+  current inside the DVCCs follows it.
 - The sense DVCC has two nfet_01v8_lvt pairs of 950 um2 a device, each with its body on its
   tail, on long cascoded tails of about 72 uA. Cascodes that ride on the tails take the pair
   drains to a cascoded pfet_01v8_lvt mirror load, and bleeding sources keep most of the pair
