@@ -76,7 +76,7 @@ xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, le
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
 xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.7812 pd=254.64 ps=286.47 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
 
-* x stage, 16 uA quiescent; the copy gates on pg set the dominant pole
+* x stage, 16 uA quiescent
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
 xmpc X pc xp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnc X vbnc xn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
