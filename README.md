@@ -116,7 +116,7 @@ outputs carry no current is refused. Rows that are not met, and parts not built 
 `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit ee11e335c6d2 (2026-12-24, 1 min 36 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit b14c93e55b9f (2026-12-24, 1 min 41 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
