@@ -8,7 +8,7 @@ ROW_BLOCKS := sense_z filter_ac
 JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test typical signoff crossings offset-budget clean
+.PHONY: all test layout layout-png typical signoff crossings offset-budget clean
 
 all: test
 
@@ -38,6 +38,21 @@ signoff: $(VENV)/ready
 	    "$$([ -z "$$(git status --porcelain)" ] && echo false || echo true)" \
 	    "$$(( $$(date +%s) - started ))" > build/signoff/ironshunt/run.json; \
 	fi; exit $$status
+
+# the drawn sense core; magic writes only the gds, so nothing lands in the source tree
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/ironshunt_sense.gds
+
+build/layout/ironshunt_sense.gds: layout/ironshunt_sense.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ironshunt_sense.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@grep '^ironshunt_sense:' build/layout/magic.log
+	@test -s $@
+
+# the committed picture of the layout
+layout-png: build/layout/ironshunt_sense.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ironshunt_sense_layout.png 700
 
 clean:
 	rm -rf build

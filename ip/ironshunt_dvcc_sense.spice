@@ -16,29 +16,29 @@ xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.
 * load cascode bias, tracks the mirror vsg
 xmbl vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
 xmla nla vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=14 l=5 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ triode, sets mirror vsd
-xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 ad=69.6 as=69.6 pd=480.58 ps=480.58 $ load cascode replica, low density so that the mirror vsd shrinks when hot
+xmlb vbpc vbpc nla VDD sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=12 ad=34.8 as=40.6 pd=243.48 ps=284.06 $ load cascode replica, low density so that the mirror vsd shrinks when hot
 
 * bleed bias
 xmbb vbb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
 xmbbd vbb vbb VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ bleed reference, wide so that vbb leaves xmbb its vds at ss, -20 c
 
 * tails
-xmty ty1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=28 ad=73.08 as=78.3 pd=512.12 ps=548.7 $ 3000 um2 for tail match, 70 uA for g1
+xmty ty1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=14 ad=73.08 as=83.52 pd=508.06 ps=580.64 $ 3000 um2 for tail match, 70 uA for g1
 xmtyc ty vbt ty1 VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ holds tail over cm, wide for a low vdsat
-xmtx tx1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=28 ad=73.08 as=78.3 pd=512.12 ps=548.7 $ matches y tail
+xmtx tx1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=504 l=6 nf=14 ad=73.08 as=83.52 pd=508.06 ps=580.64 $ matches y tail
 xmtxc tx vbt tx1 VSS sky130_fd_pr__nfet_01v8_lvt w=240 l=1 nf=8 ad=34.8 as=43.5 pd=242.32 ps=302.9 $ matches y tail
 
 * input pairs
-xmy1 dy1 Y1 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
-xmy2 dy2 Y2 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
-xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
-xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=10 ad=27.55 as=33.06 pd=192.9 ps=231.48 $ 950 um2 for offset
+xmy1 dy1 Y1 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
+xmy2 dy2 Y2 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
+xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
+xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
 
 * bleed, keeps most pair current out of the mirror
-xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
-xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 ad=36.54 as=36.54 pd=252.58 ps=252.58 $ 28 uA at tt, low gm for offset
-xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
-xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 ad=20.88 as=20.88 pd=144.58 ps=144.58 $ 16 uA at tt, low-side bleed
+xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
+xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
+xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
+xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
 
 * pair cascodes, gates ride on the tails
 xmpy vcy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
@@ -71,27 +71,24 @@ xmnr2 vbn vbn nr1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 xmnr1 nr1 nr1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=3.27 l=12 ad=0.9483 as=0.9483 pd=7.12 ps=7.12 $ mn replica, eleventh
 
 * compensation
-xcpn pg ng sky130_fd_pr__cap_mim_m3_1 w=60 l=60 $ 7.4 pf, ng follows pg above the floating-pair pole
+xcpn0 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.3 pf in four, ng follows pg above the floating-pair pole
+xcpn1 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ the kit's largest mim unit
+xcpn2 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcpn3 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
 xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
-xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=16 ad=36.25 as=40.7812 pd=254.64 ps=286.47 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
+xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent
 xmp xp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ 1200 um2 for copy match
 xmpc X pc xp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnc X vbnc xn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
-xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ 432 um2 for copy offset, lvt so that pg - ng stays above two vdsat
+xmn xn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ 432 um2 for copy offset, lvt so that pg - ng stays above two vdsat
 
 * z+ copy
 xmpz zp pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=264 l=4.55 nf=6 ad=38.28 as=51.04 pd=265.74 ps=354.32 $ copy of mp
 xmpzc Z pc zp VDD sky130_fd_pr__pfet_01v8_lvt w=400 l=4 nf=10 ad=58 as=69.6 pd=402.9 ps=483.48 $ cascode
 xmnzc Z vbnc zn VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16 $ cascode
-xmnz zn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 ad=10.44 as=10.44 pd=72.58 ps=72.58 $ copy of mn
-
-* wire estimates
-cwd d VSS 20f
-cwpg pg VSS 20f
-cwng ng VSS 10f
-cwx X VSS 30f
+xmnz zn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=36 l=12 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16 $ copy of mn
 
 .ends ironshunt_dvcc_sense
