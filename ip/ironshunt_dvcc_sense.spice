@@ -75,8 +75,8 @@ xcpn0 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 7.3 pf in four, ng follows pg
 xcpn1 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ the kit's largest mim unit
 xcpn2 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpn3 pg ng sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
-xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po w=5.73 l=42.86 $ lead zero
+xrz0 pg pgz0 VSS sky130_fd_pr__res_high_po_5p73 l=42.86 $ 5 kohm with xmcc, lead zero near 3.5 mhz
+xrz1 pgz0 pgc VSS sky130_fd_pr__res_high_po_5p73 l=42.86 $ lead zero
 xmcc VDD pgc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=250 l=5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.48 $ gate capacitor, 10.6 pf, sets the x loop margin and the channel's f_c
 
 * x stage, 16 uA quiescent

@@ -7,7 +7,8 @@ import pytest
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
-    "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+    "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_high_po_5p73",
+    "sky130_fd_pr__cap_mim_m3_1",
 }
 MOS = {name for name in KIT_DEVICES if "fet" in name}
 WIRE_LIMIT = 100e-15
@@ -82,11 +83,21 @@ def test_cells_are_kit_devices_and_wire_estimates(path):
     assert problems(cell_text(path)) == []
 
 
-def test_every_cell_has_wire_estimates():
-    for name in ("ironshunt_bias", "ironshunt_dvcc_sense", "ironshunt_dvcc_filter",
-                 "ironshunt_sense", "ironshunt_filter"):
+# a drawn cell takes its wire capacitance from the extraction, and LVS refuses ideal elements
+WIRE_ESTIMATE = re.compile(r"^c\S+\s+\S+\s+\S+\s+[0-9.]+f", flags=re.M | re.I)
+DRAWN = ("ironshunt_dvcc_sense", "ironshunt_sense")
+
+
+def test_every_schematic_cell_has_wire_estimates():
+    for name in ("ironshunt_bias", "ironshunt_dvcc_filter", "ironshunt_filter"):
         text = open(os.path.join(ROOT, "ip", f"{name}.spice")).read()
-        assert re.search(r"^c\S+\s+\S+\s+\S+\s+[0-9.]+f", text, flags=re.M | re.I), name
+        assert WIRE_ESTIMATE.search(text), name
+
+
+def test_drawn_cells_hold_no_ideal_elements():
+    for name in DRAWN:
+        text = open(os.path.join(ROOT, "ip", f"{name}.spice")).read()
+        assert not re.search(r"^[cler]\S*\s", text, flags=re.M | re.I), name
 
 
 @pytest.mark.parametrize("line, complaint", [

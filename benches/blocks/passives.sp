@@ -4,10 +4,10 @@ resistor string and mim array alone, for the pure r c cutoff at each corner
 
 * the four 2.5 kOhm units of R, read with 10 uA
 irun 0 rt dc 10u
-xr1 rt r1 0 sky130_fd_pr__res_high_po w=5.73 l=42.86
-xr2 r1 r2 0 sky130_fd_pr__res_high_po w=5.73 l=42.86
-xr3 r2 r3 0 sky130_fd_pr__res_high_po w=5.73 l=42.86
-xr4 r3 0 0 sky130_fd_pr__res_high_po w=5.73 l=42.86
+xr1 rt r1 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xr2 r1 r2 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xr3 r2 r3 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xr4 r3 0 0 sky130_fd_pr__res_high_po_5p73 l=42.86
 
 * one 20 um mim unit driven at 1 MHz
 vc top 0 dc 0.8 ac 1

@@ -14,6 +14,20 @@ cout out 0 2p
 
 xdut vdd 0 inp inn ref out xs xs ibias ironshunt_sense
 
+* copies of R and R_G at the same terminal voltages carry the currents of the cell's own, which
+* the extracted cell does not name
+ecopyout outcopy 0 out 0 1
+ecopyxs xscopy 0 xs 0 1
+ecopyref refcopy 0 ref 0 1
+vmeterz outcopy q0 0
+xq1 q0 q1 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq2 q1 q2 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq3 q2 q3 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq4 q3 refcopy 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+vmeterx xscopy g0 0
+xg1 g0 refcopy 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xg2 g0 refcopy 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+
 .control
 set vsa = 0.00375
 set vsb = 0.03375
@@ -29,12 +43,10 @@ foreach cm 0.8 1.1
   set oa = $&t_oa
   let t_xa = v(xs)-v(ref)
   set xa = $&t_xa
-  let t_iza = @r.xdut.xrl0.rbody[i]
+  let t_iza = i(vmeterz)
   set iza = $&t_iza
-  let t_ixa = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  let t_ixa = i(vmeterx)
   set ixa = $&t_ixa
-  let t_tail = @m.xdut.xdvcc.xmtyc.msky130_fd_pr__nfet_01v8_lvt[id]
-  set taila = $&t_tail
   let vpb = $cm + $vsb/2
   let vnb = $cm - $vsb/2
   alter vp dc = $&vpb
@@ -42,15 +54,14 @@ foreach cm 0.8 1.1
   op
   let ob = v(out)-v(ref)
   let xb = v(xs)-v(ref)
-  let izb = @r.xdut.xrl0.rbody[i]
-  let ixb = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  let izb = i(vmeterz)
+  let ixb = i(vmeterx)
   let gain = (ob - $oa)/($vsb - $vsa)
   let vos = ($oa/gain - $vsa)*1000
   let alpha = (xb - $xa)/($vsb - $vsa)
   let beta = (izb - $iza)/(ixb - $ixa)
   let ratio = gain/(alpha*beta)
   let rg = xb/ixb
-  let tailua = $taila*1e6
   echo "at vcm $cm V"
   echo "gain_vv = $&gain"
   echo "vos_mv = $&vos"
@@ -58,7 +69,6 @@ foreach cm 0.8 1.1
   echo "beta = $&beta"
   echo "r_ratio = $&ratio"
   echo "rg_ohm = $&rg"
-  echo "tail_y_ua = $&tailua"
 end
 
 * r_x at the xs port, 1 uA step at zero and full scale
@@ -72,12 +82,12 @@ foreach vs 0 0.0375
   op
   let t_xa = v(xs)-v(ref)
   set xa = $&t_xa
-  let t_ida = @r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i]
+  let t_ida = i(vmeterx)
   set ida = $&t_ida
   alter ix dc = 1u
   op
   let dx = v(xs)-v(ref) - $xa
-  let di = 1u - (@r.xdut.xrg0.rbody[i]+@r.xdut.xrg1.rbody[i] - $ida)
+  let di = 1u - (i(vmeterx) - $ida)
   let rx = dx/di
   echo "at vs $vs V"
   echo "rx_ohm = $&rx"

@@ -12,6 +12,16 @@ rn inns inn 100
 vout out 0 1.1
 xdut vdd 0 inp inn ref out xs xs ibias ironshunt_sense
 
+* a copy of R at the same terminal voltages carries the current of the cell's own R, which the
+* extracted cell does not name
+ecopyout outcopy 0 out 0 1
+ecopyref refcopy 0 ref 0 1
+vmeter outcopy q0 0
+xq1 q0 q1 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq2 q1 q2 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq3 q2 q3 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+xq4 q3 refcopy 0 sky130_fd_pr__res_high_po_5p73 l=42.86
+
 * OUT is held at 1.09 and 1.11 V with full-scale input, and the z+ current is what the
 * source takes beyond the current of R
 .control
@@ -22,11 +32,11 @@ foreach cm 0.8 1.1
   alter vn dc = $&vna
   alter vout dc = 1.09
   op
-  let t_za = @r.xdut.xrl0.rbody[i] + i(vout)
+  let t_za = i(vmeter) + i(vout)
   set za = $&t_za
   alter vout dc = 1.11
   op
-  let zb = @r.xdut.xrl0.rbody[i] + i(vout)
+  let zb = i(vmeter) + i(vout)
   let iz_ua = zb*1e6
   let rz_mohm = 0.02/($za - zb)/1e6
   echo "at vcm $cm V"
