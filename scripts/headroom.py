@@ -8,6 +8,8 @@ import sys
 TOP = "ip/ironshunt.spice"
 DRIVE = "benches/drive.spice"
 DVCCS = ("ironshunt_dvcc_sense", "ironshunt_dvcc_filter")
+SENSE, SENSE_DVCC, FILTER_DVCC = "ironshunt_sense", *DVCCS
+SCHEMATIC = ("ip/ironshunt_dvcc_sense.spice", "ip/ironshunt_sense.spice")
 BIAS = "ironshunt_bias"
 SUPPLIES = ("vdd", "vss")
 CONDITIONS = [(0.8, 0.0), (0.8, 0.0375), (1.1, 0.0), (1.1, 0.0375)]
@@ -26,7 +28,10 @@ EXEMPT = {
 }
 
 
-Device = collections.namedtuple("Device", "name cell instance path")
+Device = collections.namedtuple("Device", "name cell instance path finger", defaults=(None,))
+Netlist = collections.namedtuple("Netlist", "subcircuits parameters")
+Target = collections.namedtuple("Target", "dvcc instance model gate body ends length")
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class HeadroomError(Exception):
@@ -49,9 +54,9 @@ def logical_lines(text):
     return lines
 
 
-def parse_subcircuits(text):
-    """{name: (ports, [(instance, nodes, model)])} of every subcircuit in the text."""
-    found, current = {}, None
+def read_netlist(text):
+    """The subcircuits of the text, and the name=value pairs of each instance keyed by (subcircuit, instance)."""
+    found, parameters, current = {}, {}, None
     for line in logical_lines(text):
         fields = line.split()
         if fields[0] == ".subckt":
@@ -71,9 +76,36 @@ def parse_subcircuits(text):
             if len(words) < 2:
                 raise HeadroomError(f"{fields[0]} in {current} has no model")
             found[current][1].append((fields[0], words[:-1], words[-1]))
+            parameters[(current, fields[0])] = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
     if current is not None:
         raise HeadroomError(f"subcircuit {current} has no .ends")
-    return found
+    return Netlist(found, parameters)
+
+
+def parse_subcircuits(text):
+    """{name: (ports, [(instance, nodes, model)])} of every subcircuit in the text."""
+    return read_netlist(text).subcircuits
+
+
+def number(value):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", value)
+    if not match:
+        raise HeadroomError(f"{value} is not a number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1)
+
+
+def length(netlist, cell, instance):
+    value = netlist.parameters.get((cell, instance), {}).get("l")
+    if value is None:
+        raise HeadroomError(f"{instance} in {cell} gives no l")
+    return number(value)
+
+
+def terminals(cell, instance, nodes):
+    """Drain, gate, source and body of a MOS."""
+    if len(nodes) != 4:
+        raise HeadroomError(f"{instance} in {cell} has {len(nodes)} nodes, not drain, gate, source and body")
+    return nodes
 
 
 def is_mos(instance, model):
@@ -99,20 +131,103 @@ def placements(subcircuits, instances, wanted, path=""):
     return found
 
 
-def devices(subcircuits, instances):
+def devices(subcircuits, instances, cells=DVCCS):
     """A Device for every MOS in each DVCC placed below these instances."""
     found = []
-    for name in DVCCS:
+    for name in cells:
         if name not in subcircuits:
             raise HeadroomError(f"the netlist defines no subcircuit {name}")
-    for path, name in placements(subcircuits, instances, DVCCS):
+    for path, name in placements(subcircuits, instances, cells):
         for instance, _, model in subcircuits[name][1]:
             if is_mos(instance, model):
                 found.append(Device(device_name(path, instance, model), name, instance, path))
-    for name in DVCCS:
+    for name in cells:
         if not any(device.cell == name for device in found):
             raise HeadroomError(f"the channel holds no MOS of {name}")
     return found
+
+
+def read_schematic():
+    text = ""
+    for path in SCHEMATIC:
+        with open(path) as handle:
+            text += handle.read() + "\n"
+    return read_netlist(text)
+
+
+def targets(schematic):
+    """A Target for every MOS of the sense DVCC, its nets named as the extraction of the sense cell names them."""
+    subcircuits = schematic.subcircuits
+    for name in (SENSE, SENSE_DVCC):
+        if name not in subcircuits:
+            raise HeadroomError(f"the schematic defines no subcircuit {name}")
+    ports, elements = subcircuits[SENSE_DVCC]
+    placed = [(instance, nodes) for instance, nodes, model in subcircuits[SENSE][1] if model == SENSE_DVCC]
+    if not placed:
+        raise HeadroomError(f"the schematic of {SENSE} places no {SENSE_DVCC}")
+    found = []
+    for dvcc, connections in placed:
+        if len(connections) != len(ports):
+            raise HeadroomError(f"{dvcc} wires {len(connections)} nodes to {SENSE_DVCC}'s {len(ports)} ports")
+        nets = dict(zip(ports, connections))
+        for instance, nodes, model in elements:
+            if not is_mos(instance, model):
+                continue
+            drain, gate, source, body = (nets.get(node, f"{dvcc}_{node}")
+                                         for node in terminals(SENSE_DVCC, instance, nodes))
+            found.append(Target(dvcc, instance, model, gate, body, frozenset((drain, source)),
+                                length(schematic, SENSE_DVCC, instance)))
+    return found
+
+
+def fingers(netlist, instances, schematic):
+    """A Device for every MOS of the flat sense cell, named by the schematic MOS it is a finger of.
+
+    Returns the devices and the layout dummies (drain, source and gate on one net), which are left out.
+    """
+    subcircuits = netlist.subcircuits
+    for instance, _, model in subcircuits[SENSE][1]:
+        if model in subcircuits:
+            raise HeadroomError(f"{SENSE} is not flat, its {instance} places {model}")
+    paths = [path for path, _ in placements(subcircuits, instances, (SENSE,))]
+    if not paths:
+        raise HeadroomError(f"the channel holds no {SENSE}")
+    wanted = targets(schematic)
+    found, dummies, mapped = [], [], set()
+    for instance, nodes, model in subcircuits[SENSE][1]:
+        if not is_mos(instance, model):
+            continue
+        drain, gate, source, body = terminals(SENSE, instance, nodes)
+        if drain == source == gate:
+            dummies.append(instance)
+            continue
+        size = length(netlist, SENSE, instance)
+        matches = [target for target in wanted if target.model == model and target.gate == gate
+                   and target.body == body and target.ends == {drain, source}
+                   and abs(size - target.length) <= 0.01 * target.length]
+        if not matches:
+            raise HeadroomError(f"{instance} of {SENSE} ({model} l {size:g}, drain {drain}, gate {gate}, "
+                                f"source {source}, body {body}) is a finger of no MOS of {SENSE_DVCC}")
+        if len(matches) > 1:
+            raise HeadroomError(f"{instance} of {SENSE} fits both {matches[0].instance} and {matches[1].instance} "
+                                f"of {SENSE_DVCC}, which share model, length and nets")
+        target = matches[0]
+        mapped.add(target)
+        found += [Device(device_name(path, instance, model), SENSE_DVCC, target.instance,
+                         f"{path}.{target.dvcc}", instance) for path in paths]
+    if missing := [f"{target.dvcc}.{target.instance}" for target in wanted if target not in mapped]:
+        raise HeadroomError(f"the extracted {SENSE} holds no finger of {', '.join(missing)} of {SENSE_DVCC}")
+    return found, dummies
+
+
+def channel_devices(netlist, instances, schematic=None):
+    """The devices to judge and the layout dummies left out, from a schematic or an extracted sense cell."""
+    subcircuits = netlist.subcircuits
+    if (SENSE_DVCC in subcircuits or SENSE not in subcircuits
+            or any(model == SENSE_DVCC for _, _, model in subcircuits[SENSE][1])):
+        return devices(subcircuits, instances), []
+    found, dummies = fingers(netlist, instances, schematic or read_schematic())
+    return found + devices(subcircuits, instances, (FILTER_DVCC,)), dummies
 
 
 def exempt_devices(found, exempt=None):
@@ -225,6 +340,8 @@ def margins(values, found, left_out):
             vds, vdsat = condition[f"@{device.name}[vds]"], condition[f"@{device.name}[vdsat]"]
             current = condition[f"@{device.name}[id]"]
             place = f"{device.path}.{device.instance} of {device.cell}"
+            if device.finger:
+                place += f" (finger {device.finger})"
             rows.append((abs(vds) - abs(vdsat), place, index, vds, vdsat, current))
     if not rows:
         raise HeadroomError("no device is left to judge")
@@ -263,13 +380,14 @@ def main():
     folder = environment("SIGNOFF_DIR")
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     with open(netlist) as handle:
-        subcircuits = parse_subcircuits(handle.read())
+        parsed = read_netlist(handle.read())
+    subcircuits = parsed.subcircuits
     with open(TOP) as handle:
         top_text = handle.read()
     if BIAS not in subcircuits:
         raise HeadroomError(f"the netlist defines no subcircuit {BIAS}")
     channel_lines, meters, placed = channel(top_text, subcircuits[BIAS][0])
-    found = devices(subcircuits, placed)
+    found, dummies = channel_devices(parsed, placed)
     left_out, stale = exempt_devices(found)
     for cell, instance in stale:
         print(f"headroom: the exempt table names {cell} {instance}, which the cells no longer hold",
@@ -290,8 +408,10 @@ def main():
 
     margin, place, index, vds, vdsat, _ = min(rows)
     print(f"headroom_mv = {margin * 1e3:.2f}")
-    print("left out as meant for triode or off: "
-          + ", ".join(f"{cell} {instance}" for cell, instance in sorted(EXEMPT) if (cell, instance) not in stale))
+    left = [f"{cell} {instance}" for cell, instance in sorted(EXEMPT) if (cell, instance) not in stale]
+    if dummies:
+        left.append(f"{len(dummies)} layout {'dummy' if len(dummies) == 1 else 'dummies'} of {SENSE}")
+    print("left out as meant for triode or off: " + ", ".join(left))
     print(f"least headroom: {place} at {describe(index)} "
           f"({os.environ.get('SIGNOFF_CORNER', 'corner not given')}), vds {vds:.4f} V, vdsat {vdsat:.4f} V")
     return 0

@@ -112,6 +112,161 @@ def test_exempt_table_has_reasons():
     assert all(len(reason.split()) >= 3 for reason in headroom.EXEMPT.values())
 
 
+# extracted sense cell
+
+SCHEMATIC_SENSE = """
+.subckt ironshunt_dvcc_sense VDD VSS Y X IBIAS
+xma X Y t VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=2
+xmb t IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4
+xmc X n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=3
+xmd n n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1
+xcc X t sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+.ends
+.subckt ironshunt_sense VDD VSS INP OUT IBIAS
+xdvcc VDD VSS INP OUT IBIAS ironshunt_dvcc_sense
+xr OUT VSS VSS sky130_fd_pr__res_high_po w=5.73 l=42.86
+.ends
+"""
+
+FILTER_DVCC = """
+.subckt ironshunt_dvcc_filter VDD VSS Y IBIAS
+xm3 Y Y VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+
+EXTRACTED = [
+    "X0 xdvcc_t INP OUT VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=2",
+    "X1 OUT INP xdvcc_t VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=2.01",
+    "X2 xdvcc_t IBIAS VSS VSS sky130_fd_pr__nfet_01v8 ad=1 pd=4 as=1 ps=4 w=2 l=4",
+    "X3 OUT xdvcc_n VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X4 VDD xdvcc_n OUT VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X5 OUT xdvcc_n VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X6 xdvcc_n xdvcc_n VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=1 ps=4 w=2 l=1",
+    "X7 VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt ad=1 pd=4 as=0 ps=0 w=2 l=2",
+    "X8 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=1 pd=4 as=0 ps=0 w=2 l=1",
+    "X9 OUT xdvcc_t sky130_fd_pr__cap_mim_m3_1 l=10 w=10",
+    "X10 OUT VSS VSS sky130_fd_pr__res_high_po_5p73 l=42.86",
+]
+
+PLACED = [("xsense", ["vdd", "0", "inp", "out", "ib_sense"], "ironshunt_sense"),
+          ("xfilter", ["vdd", "0", "out", "ib_filter"], "ironshunt_dvcc_filter")]
+
+
+def extracted(lines=EXTRACTED):
+    body = "\n".join(lines)
+    return (f"* ironshunt_sense, extracted by Magic\n.subckt ironshunt_sense VDD VSS INP OUT IBIAS\n{body}\n"
+            f"Cw0 OUT VSS 1.5e-15\n.ends ironshunt_sense\n{FILTER_DVCC}")
+
+
+def extracted_devices(lines=EXTRACTED, schematic=SCHEMATIC_SENSE):
+    return headroom.channel_devices(headroom.read_netlist(extracted(lines)), PLACED,
+                                    headroom.read_netlist(schematic))
+
+
+def test_each_finger_takes_the_name_of_its_schematic_mos():
+    found, dummies = extracted_devices()
+    fingers = {device.finger: device for device in found if device.finger}
+    assert {finger: device.instance for finger, device in fingers.items()} == {
+        "x0": "xma", "x1": "xma", "x2": "xmb", "x3": "xmc", "x4": "xmc", "x5": "xmc", "x6": "xmd"}
+    assert all(device.cell == "ironshunt_dvcc_sense" and device.path == "xsense.xdvcc"
+               for device in fingers.values())
+    assert fingers["x0"].name == "m.xsense.x0.msky130_fd_pr__nfet_01v8_lvt"
+    assert fingers["x4"].name == "m.xsense.x4.msky130_fd_pr__pfet_01v8_lvt"
+    assert [device.name for device in found if not device.finger] == ["m.xfilter.xm3.msky130_fd_pr__nfet_01v8"]
+    assert dummies == ["x7", "x8"]
+
+
+def test_the_margin_names_the_schematic_mos_and_its_finger():
+    found, _ = extracted_devices()
+    values = [{f"@{device.name}[{quantity}]": value for device in found
+               for quantity, value in (("vds", 0.3), ("vdsat", 0.1), ("id", 1e-6))} for _ in headroom.CONDITIONS]
+    places = {place for _, place, *_ in headroom.margins(values, found, set())}
+    assert "xsense.xdvcc.xmc of ironshunt_dvcc_sense (finger x4)" in places
+    assert "xfilter.xm3 of ironshunt_dvcc_filter" in places
+
+
+def test_the_exempt_table_covers_every_finger():
+    found, _ = extracted_devices()
+    left_out, stale = headroom.exempt_devices(found, {("ironshunt_dvcc_sense", "xmc"): "triode on purpose"})
+    assert left_out == {f"m.xsense.x{index}.msky130_fd_pr__pfet_01v8_lvt" for index in (3, 4, 5)}
+    assert stale == []
+
+
+@pytest.mark.parametrize("line", [
+    "X11 OUT INP xdvcc_t VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2.05",
+    "X11 OUT INP xdvcc_t VSS sky130_fd_pr__nfet_01v8 w=2 l=2",
+    "X11 OUT IBIAS xdvcc_t VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+    "X11 OUT INP xdvcc_t xdvcc_t sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+    "X11 OUT INP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+    "X11 xdvcc_t INP xdvcc_t VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=2",
+])
+def test_a_finger_of_no_schematic_mos_is_refused(line):
+    with pytest.raises(headroom.HeadroomError, match="x11 of ironshunt_sense"):
+        extracted_devices(EXTRACTED + [line])
+
+
+def test_a_schematic_mos_without_fingers_is_refused():
+    with pytest.raises(headroom.HeadroomError, match="xdvcc.xmb"):
+        extracted_devices([line for line in EXTRACTED if not line.startswith("X2 ")])
+
+
+def test_schematic_mos_that_fingers_cannot_tell_apart_are_refused():
+    twin = SCHEMATIC_SENSE.replace("xmd n n", "xme n n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1\nxmd n n")
+    with pytest.raises(headroom.HeadroomError, match="fits both"):
+        extracted_devices(schematic=twin)
+
+
+def test_an_extracted_sense_cell_must_be_flat():
+    lines = EXTRACTED + ["X12 VDD VSS OUT VSS ironshunt_dvcc_filter"]
+    with pytest.raises(headroom.HeadroomError, match="not flat"):
+        extracted_devices(lines)
+
+
+def test_a_sense_cell_that_places_an_undefined_dvcc_is_refused_as_before():
+    text = extracted(["xdvcc VDD VSS INP OUT IBIAS ironshunt_dvcc_sense"])
+    with pytest.raises(headroom.HeadroomError, match="defines no subcircuit ironshunt_dvcc_sense"):
+        headroom.channel_devices(headroom.read_netlist(text), PLACED, headroom.read_netlist(SCHEMATIC_SENSE))
+
+
+def test_the_schematic_path_is_unchanged():
+    netlist = headroom.read_netlist(SCHEMATIC_SENSE + FILTER_DVCC)
+    found, dummies = headroom.channel_devices(netlist, PLACED, schematic=headroom.read_netlist(""))
+    assert found == headroom.devices(netlist.subcircuits, PLACED)
+    assert [device.name for device in found] == [
+        "m.xsense.xdvcc.xma.msky130_fd_pr__nfet_01v8_lvt", "m.xsense.xdvcc.xmb.msky130_fd_pr__nfet_01v8",
+        "m.xsense.xdvcc.xmc.msky130_fd_pr__pfet_01v8_lvt", "m.xsense.xdvcc.xmd.msky130_fd_pr__pfet_01v8_lvt",
+        "m.xfilter.xm3.msky130_fd_pr__nfet_01v8"]
+    assert all(device.finger is None for device in found)
+    assert dummies == []
+
+
+def test_every_mos_of_the_present_sense_schematic_takes_its_fingers():
+    schematic = headroom.read_netlist("\n".join(open(os.path.join(ROOT, path)).read()
+                                                for path in headroom.SCHEMATIC))
+    subcircuits = schematic.subcircuits
+    dvcc, connections = next((instance, nodes) for instance, nodes, model in subcircuits["ironshunt_sense"][1]
+                             if model == "ironshunt_dvcc_sense")
+    ports, elements = subcircuits["ironshunt_dvcc_sense"]
+    nets = dict(zip(ports, connections))
+    lines, expected = [], {}
+    for instance, nodes, model in elements:
+        if not headroom.is_mos(instance, model):
+            continue
+        drain, gate, source, body = (nets.get(node, f"{dvcc}_{node}") for node in nodes)
+        size = schematic.parameters[("ironshunt_dvcc_sense", instance)]
+        for index in range(int(size.get("nf", 1))):
+            finger = f"x{len(lines)}"
+            ends = (drain, source) if index % 2 else (source, drain)
+            lines.append(f"{finger} {ends[0]} {gate} {ends[1]} {body} {model} w=1 l={size['l']}")
+            expected[finger] = instance
+    lines.append(f"x{len(lines)} vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=1")
+    top_ports = " ".join(subcircuits["ironshunt_sense"][0])
+    text = f".subckt ironshunt_sense {top_ports}\n" + "\n".join(lines) + f"\n.ends\n{FILTER_DVCC}"
+    found, dummies = headroom.channel_devices(headroom.read_netlist(text), PLACED, schematic)
+    assert {device.finger: device.instance for device in found if device.finger} == expected
+    assert dummies == [f"x{len(lines) - 1}"]
+
+
 # operating points
 
 REQUESTS = ["i(vmeter_ib)", "@m.a[vds]", "@m.a[vdsat]", "@m.a[id]"]
@@ -237,3 +392,26 @@ def test_headroom_needs_the_signoff_environment(bench, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST")
     with pytest.raises(headroom.HeadroomError):
         headroom.main()
+
+
+@pytest.fixture
+def extracted_bench(bench, monkeypatch):
+    bias = ".subckt ironshunt_bias VDD VSS IB_SENSE IB_FILTER\n.ends\n"
+    (bench / "cells.spice").write_text(extracted() + bias)
+    (bench / "top.spice").write_text(".subckt ironshunt VDD VSS INP INN REF OUT\n"
+                                     "xbias VDD VSS ib_sense ib_filter ironshunt_bias\n"
+                                     "xsense VDD VSS INP OUT ib_sense ironshunt_sense\n"
+                                     "xfilter VDD VSS OUT ib_filter ironshunt_dvcc_filter\n.ends\n")
+    (bench / "schematic.spice").write_text(SCHEMATIC_SENSE)
+    monkeypatch.setattr(headroom, "TOP", str(bench / "top.spice"))
+    monkeypatch.setattr(headroom, "SCHEMATIC", (str(bench / "schematic.spice"),))
+    return bench
+
+
+def test_headroom_judges_the_extracted_sense_cell_by_finger(extracted_bench, monkeypatch, capsys):
+    fake_simulation({("m.xsense.x4.msky130_fd_pr__pfet_01v8_lvt", 2): (0.140, -0.098)}, monkeypatch)
+    assert headroom.main() == 0
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "headroom_mv = 42.00"
+    assert out[1] == "left out as meant for triode or off: 2 layout dummies of ironshunt_sense"
+    assert "xsense.xdvcc.xmc of ironshunt_dvcc_sense (finger x4) at 1.1 V common mode and 0 mV" in out[-1]
