@@ -136,12 +136,13 @@ select clear
 box values 0 0 0 0
 
 # rows, bottom up; a unit's column nets run left to right
+set mims {{mim - {pg ng}} {mim - {pg ng}}}
 set x [segment res 0 0 1.0 {
   {res VSS {VSS VSS}} {res - {r1 OUT}} {res - {XS REF}} {res - {r1 r2}}
   {res - {r3 r2}} {res - {XS REF}} {res - {r3 REF}} {res VSS {VSS VSS}}
   {res - {pgz0 pg}} {res - {pgz0 pgc}}
 }]
-segment mim 0 [expr {$x + 14}] 4.0 {{mim - {pg ng}} {mim - {pg ng}} {mim - {pg ng}} {mim - {pg ng}}}
+segment mim 0 [expr {$x + 14}] 4.0 $mims
 
 # bias row: regular vt, then lvt
 set x [segment nmos 1 0 1.0 {
@@ -168,70 +169,73 @@ segment nmos 2 [expr {$x + 1.0}] 0.5 {
   {mnc vbnc {xn XS}} {mnc vbnc {zn OUT}} {mnc vbnc {zn OUT}} {mnc vbnc {xn XS}}
 }
 
-# tails, ABBA
+# tails, a checkerboard over two rows
 set ty {tail IBIAS {VSS ty1 VSS}}
 set tx {tail IBIAS {VSS tx1 VSS}}
 set dt {tail_dummy VSS {VSS VSS}}
-segment nmos 3 0 0.5 [list $dt $ty $tx $tx $ty $ty $tx $tx $ty $ty $tx $tx $ty $ty $tx $dt]
+segment nmos 3 0 0.5 [list $dt $ty $tx $ty $tx $ty $tx $ty $dt]
+segment nmos 4 0 0.5 [list $dt $tx $ty $tx $ty $tx $ty $tx $dt]
 
 # input quads in isolated wells: cascodes, then ABBA over BAAB
-set x [segment pair_y 4 0 1.0 {
+set x [segment pair_y 5 0 1.0 {
   {cy1 vcy {dy1 pg dy1 pg dy1}} {cy2 vcy {dy2 d dy2 d dy2}} {dy vcy {ty vcy}}
 }]
 set y1 {pair INP {ty dy1 ty}}
 set y2 {pair INN {ty dy2 ty}}
 set yd {pair_dummy ty {ty ty}}
-set quad_x [expr {[segment pair_y 5 0 0.5 [list $yd $y1 $y2 $y2 $y1 $yd]] + 14.0}]
-segment pair_y 6 0 0.5 [list $yd $y2 $y1 $y1 $y2 $yd]
-segment pair_x 4 $quad_x 1.0 {
+set quad_x [expr {[segment pair_y 6 0 0.5 [list $yd $y1 $y2 $y2 $y1 $yd]] + 14.0}]
+segment pair_y 7 0 0.5 [list $yd $y2 $y1 $y1 $y2 $yd]
+segment pair_x 5 $quad_x 1.0 {
   {cy1 vcx {dxf d dxf d dxf}} {cy2 vcx {dr pg dr pg dr}} {dy vcx {tx vcx}}
 }
 set xf {pair XFB {tx dxf tx}}
 set xr {pair REF {tx dr tx}}
 set xd {pair_dummy tx {tx tx}}
-segment pair_x 5 $quad_x 0.5 [list $xd $xf $xr $xr $xf $xd]
-segment pair_x 6 $quad_x 0.5 [list $xd $xr $xf $xf $xr $xd]
+segment pair_x 6 $quad_x 0.5 [list $xd $xf $xr $xr $xf $xd]
+segment pair_x 7 $quad_x 0.5 [list $xd $xr $xf $xf $xr $xd]
 
-# pmos bias
-segment pmos 7 0 1.0 {
+# pmos bias, with the other half of the mim array inside the n-well
+set x [segment pmos 8 0 1.0 {
   {p8 pb {VDD pb}} {p8 pb {VDD vbt}} {p8 pb {VDD vbnc}} {p4 pb {VDD vcy}} {p4 pb {VDD vcx}}
   {p4 pb {VDD vbn}} {cb pc {pcs pc}} {ca pc {VDD pcs}} {cp vbp {pg ng}} {pr1 pr1 {VDD pr1}}
-  {cp vbp {pr1 vbp}}
-}
-set x [segment pmos 8 0 1.0 {
+  {cp vbp {pr1 vbp}} {bbd vbb {VDD vbb}}
+}]
+segment mim 8 [expr {$x + 20}] 4.0 $mims
+set x [segment pmos 9 0 1.0 {
   {lb vbpc {nla vbpc nla vbpc nla}} {lb vbpc {nla vbpc nla vbpc nla}} {lb vbpc {nla vbpc nla vbpc nla}}
   {la vbpc {VDD nla}}
 }]
-segment pmos 8 [expr {$x + 1.0}] 1.0 {{cc pgc {VDD VDD VDD VDD VDD VDD}} {cc pgc {VDD VDD VDD VDD VDD VDD}}}
+segment pmos 9 [expr {$x + 1.0}] 1.0 {{cc pgc {VDD VDD VDD VDD VDD VDD}} {cc pgc {VDD VDD VDD VDD VDD VDD}}}
 
-# bleeds, ABBA
+# bleeds, ABBA and a checkerboard
 set b2 {bleed_low vbb {VDD dy2}}
 set b3 {bleed_low vbb {VDD dr}}
-segment pmos 9 0 0.5 [list $b2 $b3 $b3 $b2 $b2 $b3 $b3 $b2 {bbd vbb {VDD vbb}}]
+segment pmos 10 0 0.5 [list $b2 $b3 $b3 $b2 $b2 $b3 $b3 $b2]
 set by {bleed vbb {VDD dy1}}
 set bx {bleed vbb {VDD dxf}}
 set bd {bleed VDD {VDD VDD}}
-segment pmos 10 0 0.5 [list $bd $by $bx $bx $by $by $bx $bx $by $by $bx $bx $by $bd]
+segment pmos 11 0 0.5 [list $bd $by $bx $by $bx $by $bx $bd]
+segment pmos 12 0 0.5 [list $bd $bx $by $bx $by $bx $by $bd]
 
 # x and z+ sources and their cascodes, interdigitated
 set pc {mpc pc {xp XS xp}}
 set pcz {mpc pc {zp OUT zp}}
 set pcd {mpc_dummy VDD {VDD VDD}}
-segment pmos 11 0 0.5 [list $pcd $pc $pcz $pcz $pc $pc $pcz $pcz $pc $pc $pcz $pcd]
+segment pmos 13 0 0.5 [list $pcd $pc $pcz $pcz $pc $pc $pcz $pcz $pc $pc $pcz $pcd]
 set p {mp pg {VDD xp VDD}}
 set pz {mp pg {VDD zp VDD}}
 set pd {mp_dummy VDD {VDD VDD}}
-segment pmos 12 0 0.5 [list $pd $p $pz $pz $p $p $pz $pd]
+segment pmos 14 0 0.5 [list $pd $p $pz $pz $p $p $pz $pd]
 
 # mirror load and its cascodes
 set l1 {load_casc vbpc {s1 d s1 d s1}}
 set l2 {load_casc vbpc {s2 pg s2 pg s2}}
 set lcd {load_casc_dummy VDD {VDD VDD}}
-segment pmos 13 0 0.5 [list $lcd $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $lcd]
+segment pmos 15 0 0.5 [list $lcd $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $lcd]
 set m1 {load d {VDD s1 VDD}}
 set m2 {load d {VDD s2 VDD}}
 set md {load_dummy VDD {VDD VDD}}
-segment pmos 14 0 0.5 [list $md $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 $m1 $m2 $md]
+segment pmos 16 0 0.5 [list $md $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 $m1 $m2 $md]
 
 # terminals: row, direction, x, y from the row line, net, kind
 set rows 0
@@ -278,6 +282,18 @@ foreach item $placed {
   set last_row($group) [expr {max($last_row($group), $row)}]
   set gx1($group) [expr {min($gx1($group), $ox + [lindex $bb 0])}]
   set gx2($group) [expr {max($gx2($group), $ox + [lindex $bb 2])}]
+}
+
+foreach item $placed {
+  lassign $item row group key ox
+  if {$group ne "mim"} continue
+  set bb [lindex $unit_of($key) 4]
+  foreach {well_group spec} $groups {
+    if {$well_group eq "mim" || ![info exists first_row($well_group)]} continue
+    if {$row >= $first_row($well_group) && $row <= $last_row($well_group)} {
+      set gx2($well_group) [expr {max($gx2($well_group), $ox + [lindex $bb 2])}]
+    }
+  }
 }
 
 # channel c lies below row c: nets rising from row c - 1 take the lower band, nets
