@@ -52,7 +52,7 @@ build/layout/ironshunt_sense.gds: layout/ironshunt_sense.tcl
 
 # the committed picture of the layout
 layout-png: build/layout/ironshunt_sense.gds
-	$(PYTHON_EXE) scripts/layout_png.py $< doc/ironshunt_sense_layout.png 700
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/ironshunt_sense_layout.png 360
 
 clean:
 	rm -rf build

@@ -34,6 +34,39 @@ def rows():
     return by_about
 
 
+def drawn_benches(config=None):
+    """Names of the benches that simulate a drawn cell, and those cells, from the configuration.
+
+    A deck holds a cell when it names it or includes the top level, and a command bench when its
+    cell list names it.
+    """
+    with open(config or os.path.join(ROOT, CONFIG), "rb") as handle:
+        loaded = tomllib.load(handle)
+    drawn = [cell["name"] for cell in loaded.get("cell", []) if cell.get("layout")]
+    holding = {}
+    for bench in loaded.get("bench", []):
+        if "deck" in bench:
+            with open(os.path.join(ROOT, bench["deck"])) as handle:
+                text = handle.read()
+            held = [name for name in drawn if re.search(rf"\b{name}\b", text)
+                    or re.search(r"^\.include\s+ip/ironshunt\.spice\s*$", text, flags=re.M)]
+        else:
+            cells = bench.get("cell", [])
+            held = [name for name in drawn if name in ([cells] if isinstance(cells, str) else cells)]
+        if held:
+            holding[bench["name"]] = held
+    return holding
+
+
+def status_of(row, status, holding):
+    """signoff calls a run 'on the schematic' while any cell is one; name the drawn ones."""
+    bench = row["figure"].split(".")[0]
+    if bench not in holding or " on the schematic" not in status:
+        return status
+    drawn = " and ".join(name.replace("ironshunt_", "") for name in holding[bench])
+    return status.replace(" on the schematic", f" on the extracted {drawn} core, the rest on the schematic")
+
+
 def split(line):
     """Cells of a table line; signoff writes a | inside a cell as \\|."""
     return [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip()[1:-1])]
@@ -51,7 +84,8 @@ def run_record():
     return commit, dirty, seconds
 
 
-def table(by_about):
+def table(by_about, holding=None):
+    holding = drawn_benches() if holding is None else holding
     with open(os.path.join(RUN, "spec", "table.md")) as handle:
         lines = [line for line in handle if line.startswith("|")][2:]
     with open(os.path.join(RUN, "report.json")) as handle:
@@ -61,7 +95,7 @@ def table(by_about):
     source = f"commit {commit[:12]}" + " with uncommitted changes" * dirty
     out = [f"Figures of `signoff run {CONFIG}` on {source} ({stamp}, {seconds // 60} min {seconds % 60} s, "
            f"verdict {verdict}); every figure below says in its Status whether it comes from the "
-           "schematic or an extracted layout. The full table, with the least and greatest value of "
+           "schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of "
            f"each row, is `{TABLE}` after that run.", "",
            "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
     for line in lines:
@@ -72,6 +106,7 @@ def table(by_about):
         if about not in by_about:
             raise SystemExit(f"row not in the configuration: {about}")
         name = by_about[about]["name"]
+        status = status_of(by_about[about], status, holding)
         out.append(f"| {name} | {limit} | {worst or 'none'} | {unit} | {where or '-'} | {status} |")
     if missing := [row["name"] for about, row in by_about.items() if about not in
                    {split(line)[0] for line in lines}]:

@@ -151,3 +151,15 @@ def test_crossings_table_refuses_a_damaged_record(tmp_path, damage):
 
 def test_results_table_reads_an_escaped_bar_inside_a_cell():
     assert results_table.split(r"| a \| b | at most 1 | c |") == ["a | b", "at most 1", "c"]
+
+
+def test_results_table_names_the_extracted_core_on_rows_that_simulate_it():
+    holding = results_table.drawn_benches()
+    assert "gain" in holding and holding["gain"] == ["ironshunt_sense"]
+    assert "headroom" in holding and "sense_z" in holding
+    assert "bias" not in holding and "filter_ac" not in holding
+    row = {"figure": "gain.gain_vv"}
+    assert results_table.status_of(row, "met on the schematic", holding) == \
+        "met on the extracted sense core, the rest on the schematic"
+    assert results_table.status_of({"figure": "bias.startup_us"}, "met on the schematic", holding) == \
+        "met on the schematic"
