@@ -351,3 +351,93 @@ One commit left the filter cell with six MIM units instead of seven, from an exp
 not undone. The filter loop then read 57.1 degrees at ff_hot, under the 60 degree row, which is
 how it was found. Fix: the seventh unit was restored, and a test now holds the passives bench to
 the cell's unit count and both block benches to the cells' resistor units.
+
+Layout: guard rings drawn at the box's corner
+---------------------------------------------
+
+The first rings around the device groups were drawn by ``sky130::guard_ring`` with the box at
+the group's lower left corner, as for the device generators. The generator centres the ring on
+the box, so each ring crossed its group, and the extraction joined every net that it touched.
+Fix: the box is set to a point at the centre of the group, and the ring cell is given a fixed
+bounding box so that Magic does not redraw it.
+
+Layout: a substrate type painted over the PMOS n-well
+-----------------------------------------------------
+
+The PMOS group's ring was first drawn with the generator's substrate type left at psub, which
+paints p-substrate around an n-type ring, and the extraction shorted VDD to VSS through it. Fix:
+each ring names its own well (psub for the NMOS and resistor groups, nwell for the PMOS group,
+pwell for the inner rings of the two deep n-well groups).
+
+Layout: stale cells loaded from disk
+------------------------------------
+
+An early script saved each unit cell as a .mag file beside the layout, and a later run loaded the
+old file in place of the redrawn unit, so an LVS mismatch stayed after its fix. Fix: the units are
+created in memory with ``cellname create``, and nothing but the GDS is written.
+
+Layout: tap strips against the contact and local interconnect rules
+-------------------------------------------------------------------
+
+The first tap strips inside the rows broke li.5 and the licon spacing to the neighbouring
+diffusion columns, and a strip placed just after a row's first tap gave two taps side by side.
+Fix: the strips are 0.41 um of diffusion with 0.4 um on each side, and a new strip goes in only
+where the last one lies behind the next unit.
+
+Layout: MIM plate contacts
+--------------------------
+
+The first plate connection of the MIM units put via2 under capm, which the kit's rules forbid,
+and its metal3 landing was under the minimum area. Fix: the plate is taken up on a metal4 stub to
+a via stack beside the unit, and the bottom plate on a metal3 tab below it, each at least the
+minimum area.
+
+Layout: taps more than 15 um away
+---------------------------------
+
+The kit's latch-up rules want a tap within 15 um of every diffusion, and the first rows of
+long devices had taps only in the rings, up to 40 um away. Fix: the row builder inserts a tap
+strip wherever the next unit would end more than 27 um past the last strip, so that no diffusion
+lies more than 15 um from one.
+
+Channel figures moved by the resistor model, not by wiring
+----------------------------------------------------------
+
+The extraction names each resistor unit ``sky130_fd_pr__res_high_po_5p73``, whose model reads
+1.8% higher than the generic ``res_high_po`` at w = 5.73 um that the schematic used. The first
+channel run on the extracted core put f_3dB at 1.542 MHz at tt against 1.562 MHz on the
+schematic, 1.3% lower, and the whole of that came from the model and none from the wiring. Fix:
+every resistor unit of the schematic, of the passives bench and of the filter fixture uses the
+5p73 model, so the schematic and the extracted core now agree on R.
+
+Headroom bench on the extracted netlist
+---------------------------------------
+
+The headroom bench found its devices by the schematic's names and refused the extracted
+netlist, whose devices are fingers with names of Magic's own. Fix: it maps each finger to the
+one schematic device with its model, gate, body, pair of ends and length (within 1%), and leaves
+out the dummies, whose drain, gate and source are one net. Three things of the
+extraction had to be handled, and any finger that maps to no device is an error: the finger
+numbers change from one extraction to the next, Magic swaps drain and source on some fingers (so
+|vds| is judged, not its sign), and it lumps the junction areas of a group onto one finger.
+
+Sense currents read through probes of the schematic
+---------------------------------------------------
+
+The block benches ``sense_z`` and ``sense_dc`` read the R and R_G currents as ``@r[i]`` of the
+schematic's resistor instances, which the extracted cell does not have. Fix: the benches copy
+OUT, XS and REF onto replica chains of the same units through voltage-controlled sources and read
+the current of an ammeter in each chain.
+
+Output resistance read under the operating point's tolerance
+------------------------------------------------------------
+
+The block bench ``sense_z`` took R_Z from two operating points with OUT at 1.09 and 1.11 V,
+which differ by some 0.6 nA in 64 uA at 30 MOhm, under what ngspice's default tolerances resolve.
+Comparing the extracted core with its schematic found it: at ff_hot the two read 28.2 and
+31.5 MOhm at 1.1 V common mode, and a second run of the same extracted deck read 30.4 MOhm in
+place of 28.4 at 0.8 V. Fix: R_Z is the inverse of the small-signal conductance at 1 Hz at
+OUT = 1.1 V, with the replica of R subtracted, which gives 11.26 and 11.36 MOhm (extracted and
+schematic) at ss_cold, 23.65 and 23.71 at tt, and 30.26 and 30.52 at ff_hot, all at 1.1 V common
+mode (decks of ``signoff sim signoff/ironshunt.toml sense_z`` rerun with the change, both
+netlists).

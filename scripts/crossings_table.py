@@ -11,6 +11,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from results_table import bench_status, drawn_benches  # noqa: E402
+
 CONFIG = "runs/crossings.toml"
 ROW = re.compile(r"row (\S+), ([^:]+): (.*)")
 
@@ -74,6 +77,7 @@ def document(record, config):
     known = crossing_corners(config)
     if unknown := [corner for corner in corners if corner not in known]:
         raise RecordError(f"{', '.join(unknown)} is no crossing of {config}")
+    holding = drawn_benches()
     results = {(corner, bench): bench_result(record, corner, bench) for corner in corners for bench in benches}
     broken = [f"{bench} at {corner}" for (corner, bench), (status, rows, _) in results.items() if failed(status, rows)]
 
@@ -83,7 +87,9 @@ def document(record, config):
              "edit neither by hand.", "",
              f"The run was made on {state}, and took {(ended - started) / 60:.0f} minutes. "
              "Each row below is the line that `signoff sim runs/crossings.toml BENCH --corner CORNER` printed, "
-             "with the worst figure, its unit and the limit of the row, on the schematic of every cell. "
+             "with the worst figure, its unit and the limit of the row. A row whose bench holds a drawn cell "
+             "ran on that cell's extracted netlist and on the schematic of every other cell, and its status "
+             "says so; the other rows ran on the schematic of every cell. "
              "The rows with mismatch samples ran their 30 fixed-seed samples at the crossing.", ""]
     left_out = [corner for corner in known if corner not in corners]
     lines += [f"Crossings run: {', '.join(corners)}."]
@@ -95,7 +101,7 @@ def document(record, config):
         lines += ["", f"## {corner}", "", "| Row | Status | As printed |", "|---|---|---|"]
         for bench in benches:
             for name, status, text in results[(corner, bench)][1]:
-                lines.append(f"| {name} | {cell(status)} | {cell(text)} |")
+                lines.append(f"| {name} | {cell(bench_status(bench, status, holding))} | {cell(text)} |")
         lines += ["", "Figures of each bench as printed:", "", "```"]
         for bench in benches:
             lines += results[(corner, bench)][2]

@@ -60,7 +60,11 @@ def drawn_benches(config=None):
 
 def status_of(row, status, holding):
     """signoff calls a run 'on the schematic' while any cell is one; name the drawn ones."""
-    bench = row["figure"].split(".")[0]
+    return bench_status(row["figure"].split(".")[0], status, holding)
+
+
+def bench_status(bench, status, holding):
+    """The status of a row of this bench, naming the drawn cells that its bench simulates extracted."""
     if bench not in holding or " on the schematic" not in status:
         return status
     drawn = " and ".join(name.replace("ironshunt_", "") for name in holding[bench])

@@ -116,33 +116,33 @@ outputs carry no current is refused. Rows that are not met, and parts not built 
 `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit b14c93e55b9f (2026-12-24, 1 min 41 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or an extracted layout. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit da96ee8e48a7 with uncommitted changes (2026-12-24, 6 min 41 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 7.84, at most 8.16 | 7.9635 | V/V | ss_cold | met on the schematic |
-| offset | at least -2, at most 2 | 1.9491 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | met on the schematic |
-| offset_stretch | at least -1, at most 1 | 1.9491 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | missed on the schematic (stretch) |
-| bandwidth | at least 1.19, at most 1.99 | 1.3506 | MHz | ss_cold | met on the schematic |
-| cmrr | at least 60 | 65.971 | dB | ss_cold sample 15 | met on the schematic |
-| settling | at most 1 | 0.5904 | us | ss_cold | met on the schematic |
-| power | at most 1.5 | 1.1572 | mW | tt | met on the schematic |
+| gain | at least 7.84, at most 8.16 | 7.9638 | V/V | ss_cold | met on the extracted sense core, the rest on the schematic |
+| offset | at least -2, at most 2 | 1.8087 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
+| offset_stretch | at least -1, at most 1 | 1.8087 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic (stretch) |
+| bandwidth | at least 1.19, at most 1.99 | 1.331 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| cmrr | at least 60 | 65.902 | dB | ss_cold sample 22 | met on the extracted sense core, the rest on the schematic |
+| settling | at most 1 | 0.6012 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| power | at most 1.5 | 1.1583 | mW | tt | met on the extracted sense core, the rest on the schematic |
 | model_gain | at most 0.3 | none | % | - | not measured |
-| noise | at most 60 | 27.354 | uV | ff_hot | met on the schematic (stretch) |
-| function_tt | at most 2.75 | 0.1686 | mV | tt | met on the schematic |
-| function | at most 2.75 | 0.1823 | mV | ss_cold | met on the schematic |
-| startup | at most 20 | 10.873 | us | ss_cold | met on the schematic |
-| pm_sense | at least 60 | 64.684 | deg | ss_cold | met on the schematic |
-| pm_filter | at least 60 | 63.989 | deg | ff_hot | met on the schematic |
-| gain_mismatch | at least 7.84, at most 8.16 | 7.8873 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the schematic |
+| noise | at most 60 | 27.595 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
+| function_tt | at most 2.75 | 0.1684 | mV | tt | met on the extracted sense core, the rest on the schematic |
+| function | at most 2.75 | 0.1825 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
+| startup | at most 20 | 10.91 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_sense | at least 60 | 62.904 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_filter | at least 60 | 63.194 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
+| gain_mismatch | at least 7.84, at most 8.16 | 7.8604 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
 | bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
-| overshoot | at most 1 | 0.4039 | % | ff_hot | met on the schematic |
-| sense_crossing | at least 8 | 2.0488 | MHz | ff_hot | missed on the schematic |
-| filter_crossing | at least 15 | 16.054 | MHz | ss_cold | met on the schematic |
-| headroom | at least 50 | 53.08 | mV | ff_hot | met on the schematic |
+| overshoot | at most 1 | 0.3854 | % | ff_hot | met on the extracted sense core, the rest on the schematic |
+| sense_crossing | at least 8 | 1.9571 | MHz | ff_hot | missed on the extracted sense core, the rest on the schematic |
+| filter_crossing | at least 15 | 16.012 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| headroom | at least 50 | 52.21 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
 | filter_rejection | at least 10 | 14.882 | dB | ff_hot | met on the schematic |
-| z_resistance | at least 10 | 10.993 | MOhm | ss_cold | met on the schematic |
+| z_resistance | at least 10 | 10.989 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
 <!-- results: end -->
 
 ## Set-up and use
