@@ -195,8 +195,8 @@ on the commit that the README's table names, unless a crossing is named.
        pair tails run at about 72 uA on lower-density tail devices, and the pair drain gap comes
        from an nfet_01v8_lvt in strong inversion. The mirror cascodes are 800/1 on a replica of
        lower density, whose V_SG gap widens when hot. The least margin of either DVCC is 67.8 mV
-       at tt, 55.6 mV at ss_cold and 53.1 mV at ff_hot. At 1.62 V with res low and -20 C the Y1
-       cascode keeps 22.5 mV (a crossing, listed).
+       at tt, 54.8 mV at ss_cold and 52.2 mV at ff_hot on the extracted sense core. At 1.62 V
+       with res low and -20 C the Y1 cascode keeps 21.7 mV (a crossing, listed).
      - Row ``headroom`` (command bench ``headroom``, every DVCC device at 0.8 and 1.1 V common
        mode, zero and full scale), and ``make crossings``.
    * - 4
@@ -207,7 +207,7 @@ on the commit that the README's table names, unless a crossing is named.
      - The X and Z+ cascode gate comes from a replica at full-scale current density on a triode
        device, and the cascodes are 400/4. R_Z is 11.0 to 31.0 MOhm at the locked corners. At
        1.62 V and 105 C the two PMOS of the Z+ stack need more than the 0.52 V between VDD and
-       OUT, and xmpzc stays in triode there (crossings, listed with R_Z of 0.5 to 5.6 MOhm at the
+       OUT, and xmpzc stays in triode there (crossings, listed with R_Z of 0.51 to 5.52 MOhm at the
        four 1.62 V crossings).
      - Rows ``z_resistance`` (block bench ``sense_z`` with the channel's bias) and ``headroom``,
        and ``make crossings``.
@@ -216,7 +216,8 @@ on the commit that the README's table names, unless a crossing is named.
        to 1.59% over the corners, and moved the mean offset.
      - major
      - The copy is drawn equal, and the loss was mended at its causes (input headroom, R_X of
-       1.2 to 4.2 Ohm, R_Z). Gain is 7.964 to 7.971 and gain with mismatch 7.887 at worst.
+       1.2 to 4.2 Ohm, R_Z). Gain is 7.964 to 7.971 and gain with mismatch 7.860 at worst
+       (extracted sense core).
      - Rows ``gain`` and ``gain_mismatch``, and ``tests/test_netlists.py``, which holds every X,
        Z+ and Z- copy to the size of the device that it copies.
    * - 6
@@ -271,8 +272,9 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - blocker
      - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do
        not fit at 1.62 V and 1.1 V common mode. The product's telescopic DVCC keeps 720 um2
-       lvt loads behind cascodes, and the channel gives 1.95 mV at ff_hot, over the 1.8 mV
-       budget, with 20% of its variance in those loads (``make offset-budget``).
+       lvt loads behind cascodes, and the channel gives 1.81 mV at ff_hot on the extracted
+       sense core (1.87 mV on its schematic), over the 1.8 mV budget, with 20% of its variance
+       in those loads (``make offset-budget``).
      - Row ``offset`` (30 samples at 0.8 and 1.1 V).
    * - 3
      - The uncascoded mirror A copies 2 to 8% high, 0.67 to 2.8 mV at the input.
@@ -283,8 +285,9 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
    * - 4
      - With 7.7 pF of MIM, res and cap high at 105 C give 1.15 MHz, under the 1.19 MHz floor.
      - major
-     - Seven 20 um units (5.7 pF) with the channel centred at 1.539 MHz over the locked
-       corners. The crossings of passives against transistors still spread wider than the
+     - Seven 20 um units (5.7 pF) with the channel centred on the schematic; on the
+       extracted sense core the locked corners give 1.331 to 1.724 MHz, a geometric mean of
+       1.523 MHz. The crossings of passives against transistors still spread wider than the
        window (pure R C from the kit's equations: ``passives`` block bench).
      - Row ``bandwidth`` and ``make crossings``, listed under ``crossings``.
    * - 5
@@ -298,7 +301,7 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - The X/Z+ copy mismatch and the R ratio use 1.77% of the 2% gain window at 3 sigma.
      - minor
      - The product's PMOS copies stay at 1200 um2 and the NMOS copies grew to 432 um2. Gain
-       with mismatch is 7.887 at worst.
+       with mismatch is 7.860 at worst (extracted sense core).
      - Row ``gain_mismatch``.
    * - 7
      - The floating pair carries 13.3 uA against 5 uA in its replicas, so the X quiescent moves.
@@ -306,3 +309,54 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - Applies to the symmetrical DVCC, which was not kept. In the filter the floating pair and
        its replicas are scaled together.
      - Row ``pm_filter`` and the ``filter_dc`` block bench.
+
+Drawn sense core
+----------------
+
+The architecture's layout plan and the specification's matching were held against the drawn
+sense core, ``layout/ironshunt_sense.tcl``, as below. The extraction carries wire capacitance
+only and the kit's mismatch model has no gradient, so what common centroids and Kelvin wiring buy
+against a process gradient or a wire drop is by construction in the script, and no run measures
+it; the rows below say which runs cover the rest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 36 30
+
+   * - #
+     - Asked of the drawn core
+     - As drawn
+     - Covered by
+   * - 1
+     - Each lvt pair as a common-centroid quad, in an isolated well.
+     - Y1/Y2 and X/REF each ABBA over BAAB over two rows, with a dummy at each row end, each in
+       a deep n-well of its own with an inner p-well ring tied to the pair's common source.
+     - LVS of ``signoff run signoff/ironshunt_sense.toml``; row ``offset`` on the extracted core
+       (1.81 mV at ff_hot).
+   * - 2
+     - Tails, mirror loads and the X and Z+ devices interdigitated with their partners.
+     - Tails as a checkerboard over two rows, the X and Z+ sinks, PMOS sources and cascodes, the
+       mirror load and its cascodes ABBA or alternating, each with dummies at the row ends.
+     - LVS; rows ``gain_mismatch`` (7.860 at worst) and ``offset``.
+   * - 3
+     - R_G and R as one array of equal units with dummies, their centroids coincident.
+     - Eight 5.73 by 42.86 um units in the order D R G R R G R D.
+     - Row ``core_gain`` (7.980 to 7.989); the planted faults ``rg_half_open`` (row
+       ``function_tt`` of the channel) and ``r_unit_on_dummy_net`` (LVS).
+   * - 4
+     - REF as a Kelvin connection.
+     - The REF ends of R_G and R meet on one track, the REF trunk touches it at one point, and
+       the REF gate is taken from that trunk.
+     - LVS shows one REF net. No run shows the Kelvin effect, since the extraction has no wire
+       resistance.
+   * - 5
+     - Substrate and well taps around every group; every port labelled.
+     - Rings around each group, tap strips inside the rows within 15 um of every diffusion, and
+       the nine ports labelled on metal3 at the tops of their trunks.
+     - DRC with the kit's KLayout deck and Magic's full rules, whose LU.2 checks the 15 um
+       (zero errors); LVS with the schematic's port order.
+   * - 6
+     - The drawn wiring moves no row out of its limits.
+     - Wire capacitance extracted on every net (parasitics "c").
+     - Every row of the channel on the extracted core; the nets that move a figure by more
+       than 1% are in the design failures (OUT and pg).

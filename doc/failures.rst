@@ -395,10 +395,10 @@ minimum area.
 Layout: taps more than 15 um away
 ---------------------------------
 
-The kit's latch-up rules want a tap within 15 um of every diffusion, and the first rows of
-long devices had taps only in the rings, up to 40 um away. Fix: the row builder inserts a tap
-strip wherever the next unit would end more than 27 um past the last strip, so that no diffusion
-lies more than 15 um from one.
+The kit's latch-up rule (LU.2 in Magic's full rules) wants a tap within 15 um of every
+diffusion, and the first rows of long devices had taps only in the rings, up to 40 um away.
+Fix: the row builder inserts a tap strip wherever the next unit would end more than 27 um past
+the last strip, so that no diffusion lies more than 15 um from one.
 
 Channel figures moved by the resistor model, not by wiring
 ----------------------------------------------------------
@@ -441,3 +441,51 @@ OUT = 1.1 V, with the replica of R subtracted, which gives 11.26 and 11.36 MOhm 
 schematic) at ss_cold, 23.65 and 23.71 at tt, and 30.26 and 30.52 at ff_hot, all at 1.1 V common
 mode (decks of ``signoff sim signoff/ironshunt.toml sense_z`` rerun with the change, both
 netlists).
+
+Channel figures moved by the drawn sense core
+---------------------------------------------
+
+The rows of ``make signoff`` on commit da96ee8, which simulates the extracted sense core, were
+compared with ``signoff sim signoff/ironshunt.toml BENCH --corner CORNER --schematic`` for every
+channel bench that holds the sense cell, at the three corners on the same cells. Gain, gain with
+mismatch, function, power, noise, start-up and the filter crossing moved by less than 1%. These
+moved by more:
+
+- OUT carries 183 fF of drawn wiring, 47 fF of it to XS. The filter counts OUT into C_eff
+  (9.44 pF at tt), so f_3dB falls by 1.84% at tt (1.568 to 1.539 MHz), 1.75% at ss_cold (1.355
+  to 1.331 MHz) and 2.08% at ff_hot (1.761 to 1.724 MHz), and settling rises by 2.2 to 2.4%
+  with it. The filter loop loses 0.7 to 0.9 degrees (pm_filter 1.0 to 1.5%; 64.14 to
+  63.19 degrees at ff_hot).
+- pg, the sense X loop's dominant node, carries 0.77 pF of drawn wiring and MIM plate edge ahead
+  of its 5 kOhm lead resistor, 0.35 pF of it to ng. The sense crossing falls by 0.8 to 4.6%
+  (2.051 to 1.957 MHz at ff_hot) and pm_sense by 1.1 to 2.7% (64.64 to 62.90 degrees at
+  ss_cold). The lower crossing also adds to the f_3dB drop above.
+- Overshoot moved by 2 to 23% of figures under 0.06% at tt and ss_cold, and by 5.5% at ff_hot
+  (0.408 to 0.385%), with the loops above.
+- Headroom at ss_cold fell from 55.72 to 54.80 mV (1.65%): the Y1 cascode xmcy1 keeps 102.5 mV of
+  vds in place of 103.3 mV at 1.1 V common mode and full scale. This is a DC figure, which wire
+  capacitance cannot move. tt reads alike on both (67.83 mV). The likely cause, not traced device
+  by device, is that the kit's corner shift of threshold (19 mV at ss and ff, nil at tt) is
+  scaled by terms in 1/w and 1/(w l) that the schematic evaluates at a device's total width and
+  the extraction at each finger's width.
+- The offset row reads 1.81 mV at ff_hot extracted and 1.87 mV on the schematic, and its
+  negative end moves by 20 to 33%, because the mean of the 30 samples moves (0.33 against
+  0.09 mV at ff_hot and 1.1 V common mode). The extracted cell holds its 61 MOS as 319 fingers, each
+  with its own mismatch draw scaled by its own area, so the same fixed seeds deal other
+  numbers. A second seed at tt (``--seed 7``) gave a sigma of 0.477 mV extracted against
+  0.606 mV on the schematic, and the first seed 0.458 against 0.537 mV, differences of 15 and 21%
+  against a sampling error of about 13% on each sigma of 30 samples; the sensitivity budget of
+  ``make offset-budget`` (0.639 mV sigma, schematic) is the figure that does not depend on the
+  draws.
+- z_resistance first read 10% lower at ff_hot, which was the bench's own scatter (the section on
+  output resistance above). With the small-signal bench it reads 0.3 to 0.9% lower extracted.
+
+Mirror cascode short at a hot crossing after the drawing changes
+----------------------------------------------------------------
+
+The crossings rerun on the extracted core found the sense mirror cascode xmlc1 at 48.2 mV at
+ff, 105 C, 1.98 V with res and cap high, 0.8 V common mode and full scale, under the 50 mV row,
+where the last crossings run before the layout read 51.5 mV there. The schematic of the same
+commit reads 48.5 mV, so the drop came with the cell changes made for the drawing (finger counts
+matched to the layout, and the resistor units on the 5.73 um model), not with the extraction.
+Not mended: it stands in the pending list under ``crossings``.
