@@ -205,10 +205,10 @@ on the commit that the README's table names, unless a crossing is named.
        class-AB peak.
      - major
      - The X and Z+ cascode gate comes from a replica at full-scale current density on a triode
-       device, and the cascodes are 400/4. R_Z is 11.0 to 31.0 MOhm at the locked corners. At
-       1.62 V and 105 C the two PMOS of the Z+ stack need more than the 0.52 V between VDD and
-       OUT, and xmpzc stays in triode there (crossings, listed with R_Z of 0.51 to 5.52 MOhm at the
-       four 1.62 V crossings).
+       device, and the cascodes are 400/4. R_Z is 11.3 to 30.3 MOhm at the locked corners
+       (extracted sense core). At 1.62 V and 105 C the two PMOS of the Z+ stack need more than
+       the 0.52 V between VDD and OUT, and xmpzc stays in triode there (crossings, listed with
+       R_Z of 0.51 to 5.52 MOhm at the four 1.62 V crossings).
      - Rows ``z_resistance`` (block bench ``sense_z`` with the channel's bias) and ``headroom``,
        and ``make crossings``.
    * - 5

@@ -437,10 +437,10 @@ which differ by some 0.6 nA in 64 uA at 30 MOhm, under what ngspice's default to
 Comparing the extracted core with its schematic found it: at ff_hot the two read 28.2 and
 31.5 MOhm at 1.1 V common mode, and a second run of the same extracted deck read 30.4 MOhm in
 place of 28.4 at 0.8 V. Fix: R_Z is the inverse of the small-signal conductance at 1 Hz at
-OUT = 1.1 V, with the replica of R subtracted, which gives 11.26 and 11.36 MOhm (extracted and
-schematic) at ss_cold, 23.65 and 23.71 at tt, and 30.26 and 30.52 at ff_hot, all at 1.1 V common
-mode (decks of ``signoff sim signoff/ironshunt.toml sense_z`` rerun with the change, both
-netlists).
+OUT = 1.1 V, with the replica of R subtracted. At 1.1 V common mode it gives 11.26 MOhm
+extracted and 11.36 MOhm on the schematic at ss_cold, 23.65 and 23.65 at tt, and 30.19 and
+30.02 at ff_hot (``make signoff`` on commit 116f138 and ``signoff sim ... sense_z --schematic``
+on the same cells).
 
 Channel figures moved by the drawn sense core
 ---------------------------------------------
@@ -478,7 +478,7 @@ moved by more:
   ``make offset-budget`` (0.639 mV sigma, schematic) is the figure that does not depend on the
   draws.
 - z_resistance first read 10% lower at ff_hot, which was the bench's own scatter (the section on
-  output resistance above). With the small-signal bench it reads 0.3 to 0.9% lower extracted.
+  output resistance above). With the small-signal bench it moves by 0.9% or less.
 
 Mirror cascode short at a hot crossing after the drawing changes
 ----------------------------------------------------------------

@@ -111,9 +111,11 @@ signoff's own table calls such a run "on the schematic", since two of its cells 
 column below names the extracted core wherever the bench holds it, which
 `scripts/results_table.py` reads from each bench's deck. The rows bias_startup,
 bias_startup_branch and filter_rejection do not hold the sense cell and are schematic figures.
-Kind models checks neither the corners nor the netlists. For the run below, the head of every
-bench's run deck was read at each corner (process, res and cap files, temperature, supply), and
-the mismatch samples were seen to switch mismatch on with a seed of their own.
+Kind models checks neither the corners nor the netlists. For the run below, a script outside the
+project read the head of each of its 484 run decks (process, res and cap files, temperature,
+supply) and found each at its corner, found the mismatch samples switching mismatch on with 30
+seeds of their own at each corner, and found the netlist extracted by Magic in every deck of the
+11 benches that hold the sense cell.
 `tests/test_netlists.py` holds every cell to kit devices, the bias and filter cells to wire
 estimates, and the drawn sense cell to no ideal element. The post scripts take their figures only
 from the data files that the same run's deck wrote, and fail where a file is missing or garbled or
@@ -125,7 +127,7 @@ script and left out, and an operating point whose bias outputs carry no current 
 that are not met, and parts not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit da96ee8e48a7 with uncommitted changes (2026-12-24, 6 min 41 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit 116f138293fb (2026-12-24, 7 min 16 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -151,7 +153,7 @@ Figures of `signoff run signoff/ironshunt.toml` on commit da96ee8e48a7 with unco
 | filter_crossing | at least 15 | 16.012 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
 | headroom | at least 50 | 52.21 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
 | filter_rejection | at least 10 | 14.882 | dB | ff_hot | met on the schematic |
-| z_resistance | at least 10 | 10.989 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
+| z_resistance | at least 10 | 11.264 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
 <!-- results: end -->
 
 ## Layout of the sense core
@@ -187,7 +189,7 @@ REF trunk touches that track at one point, and the gate of the REF input device 
 that trunk. Substrate taps ring each NMOS and resistor group, n-well taps ring the PMOS group,
 and tap strips inside the rows keep every diffusion within 15 um of a tap.
 
-`signoff run signoff/ironshunt_sense.toml` (kind analog) on commit COMMIT gave SIGNOFF PASS:
+`signoff run signoff/ironshunt_sense.toml` (kind analog) on commit 116f138 gave SIGNOFF PASS:
 zero DRC errors with the kit's KLayout deck and with Magic's full rules, an LVS match, and the
 row core_gain on the extracted core at 7.980 to 7.989 V/V over the three corners and both ends
 of the common-mode range (7.84 to 8.16), with the planted layout fault caught by LVS. The cell
