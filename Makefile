@@ -58,7 +58,8 @@ clean:
 	rm -rf build
 
 # the crossings that the locked corners leave out, outside CI; each call of signoff sim empties
-# its folder, so its printed lines and values are copied out before the next one
+# its folder, so its printed lines, values and the extraction headers of its netlists are copied
+# out before the next one
 CROSSINGS := ss_hot_low ss_hot_high ff_cold_low ff_cold_high ff_hot_low ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := $(BENCHES) $(ROW_BLOCKS) sense_dc filter_dc
 RECORD := build/crossings
@@ -69,11 +70,13 @@ crossings: $(VENV)/ready
 	date +%s > $(RECORD)/started; \
 	for corner in $(CROSSINGS); do mkdir -p $(RECORD)/$$corner; for bench in $(CROSSING_BENCHES); do \
 	  echo "crossings: $$bench at $$corner"; \
-	  rm -f build/signoff/crossings.sim.$$bench/spec/values.csv; \
+	  rm -rf build/signoff/crossings.sim.$$bench/spec; \
 	  status=0; signoff sim runs/crossings.toml $$bench --corner $$corner -j $(JOBS) > $(RECORD)/$$corner/$$bench.log 2>&1 || status=$$?; \
 	  echo $$status > $(RECORD)/$$corner/$$bench.status; \
 	  if [ -f build/signoff/crossings.sim.$$bench/spec/values.csv ]; then \
 	    cp build/signoff/crossings.sim.$$bench/spec/values.csv $(RECORD)/$$corner/$$bench.csv; fi; \
+	  cat build/signoff/crossings.sim.$$bench/spec/*/*/cells.spice 2>/dev/null \
+	    | grep 'extracted by Magic$$' | sort -u > $(RECORD)/$$corner/$$bench.cells || true; \
 	done; done; \
 	date +%s > $(RECORD)/ended; \
 	python3 scripts/crossings_table.py $(RECORD) runs/crossings.md

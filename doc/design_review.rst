@@ -166,10 +166,11 @@ on the commit that the README's table names, unless a crossing is named.
        1.3 to 2.0 MHz with the offset met. With pfet_01v8_lvt mirror loads the per-path load
        offset is about 2 pi f_p C_d sigma(dV_T) / G1, so a load pole fast enough for 8 MHz costs
        more offset than the 2.0 mV row leaves. The product keeps the telescopic DVCC, with a
-       7.4 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 2.05
-       to 3.44 MHz with 64.7 degrees or more. f_c is still shaped by this loop, and the pg gate
-       capacitor was sized to centre it (1.351, 1.562 and 1.754 MHz, geometric mean 1.539 MHz,
-       the window's own).
+       7.3 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 1.96
+       to 3.44 MHz with 62.9 degrees or more on the extracted sense core. f_c is still shaped by
+       this loop, and the pg gate capacitor was sized on the schematic to centre it; the
+       extracted core gives 1.331, 1.539 and 1.724 MHz, a geometric mean of 1.523 MHz against
+       the window's 1.539 MHz.
      - Row ``sense_crossing`` (in the pending list with its figure), rows ``pm_sense`` and
        ``bandwidth``, and ``make crossings`` (``runs/crossings.md``).
    * - 2

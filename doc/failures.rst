@@ -489,3 +489,12 @@ where the last crossings run before the layout read 51.5 mV there. The schematic
 commit reads 48.5 mV, so the drop came with the cell changes made for the drawing (finger counts
 matched to the layout, and the resistor units on the 5.73 um model), not with the extraction.
 Not mended: it stands in the pending list under ``crossings``.
+
+A capacitor larger than the kit draws
+-------------------------------------
+
+The schematic's pg to ng capacitor was one cap_mim_m3_1 of 60 by 60 um, and the kit's generator
+draws MIM units of at most 30 by 30 um, so the first layout could not hold it. Fix: four 30 um
+units in parallel (7.3 pF against 7.4 pF), two beside the resistor array and two inside the
+PMOS n-well. The finger counts of the schematic's MOS were set at the same time to those of the
+drawn units, so that its junction areas and finger widths are the layout's.

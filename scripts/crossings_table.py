@@ -3,7 +3,8 @@
 Usage: python3 scripts/crossings_table.py RECORD OUTPUT
 
 RECORD holds the files that `make crossings` copied out of each run: commit, started, ended,
-corners, benches, and CORNER/BENCH.log, .status and .csv.
+corners, benches, and CORNER/BENCH.log, .status, .csv and .cells (the extraction headers of the
+netlists that the call simulated).
 """
 
 import os
@@ -12,7 +13,7 @@ import sys
 import tomllib
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from results_table import bench_status, drawn_benches  # noqa: E402
+from results_table import bench_status, extracted_cells  # noqa: E402
 
 CONFIG = "runs/crossings.toml"
 ROW = re.compile(r"row (\S+), ([^:]+): (.*)")
@@ -43,7 +44,7 @@ def crossing_corners(config):
 
 
 def bench_result(record, corner, bench):
-    """(status, row lines as (name, status, text), other printed lines) of one signoff sim call."""
+    """(status, row lines as (name, status, text), other printed lines, cells simulated extracted) of one call."""
     base = os.path.join(record, corner, bench)
     status_text = read(base + ".status").strip()
     if not status_text.isdigit():
@@ -56,8 +57,11 @@ def bench_result(record, corner, bench):
         raise RecordError(f"{base}.log holds a row line that cannot be read")
     if rows and not os.path.isfile(base + ".csv"):
         raise RecordError(f"{base}.csv, the values of its rows, was not copied")
+    if rows and not os.path.isfile(base + ".cells"):
+        raise RecordError(f"{base}.cells, the extraction headers of its netlists, was not copied")
+    extracted = extracted_cells([base + ".cells"]) if rows else []
     others = [line for line in lines if not line.startswith("row ") and not line.startswith("Not a sign-off.")]
-    return int(status_text), rows, others
+    return int(status_text), rows, others, extracted
 
 
 def failed(status, rows):
@@ -77,9 +81,8 @@ def document(record, config):
     known = crossing_corners(config)
     if unknown := [corner for corner in corners if corner not in known]:
         raise RecordError(f"{', '.join(unknown)} is no crossing of {config}")
-    holding = drawn_benches()
     results = {(corner, bench): bench_result(record, corner, bench) for corner in corners for bench in benches}
-    broken = [f"{bench} at {corner}" for (corner, bench), (status, rows, _) in results.items() if failed(status, rows)]
+    broken = [f"{bench} at {corner}" for (corner, bench), (status, rows, _, _) in results.items() if failed(status, rows)]
 
     state = f"commit {commit[0]}" + (f", with uncommitted changes to {', '.join(commit[1:])}" if commit[1:] else "")
     lines = ["# Crossings", "",
@@ -100,8 +103,10 @@ def document(record, config):
     for corner in corners:
         lines += ["", f"## {corner}", "", "| Row | Status | As printed |", "|---|---|---|"]
         for bench in benches:
-            for name, status, text in results[(corner, bench)][1]:
-                lines.append(f"| {name} | {cell(bench_status(bench, status, holding))} | {cell(text)} |")
+            _, rows, _, extracted = results[(corner, bench)]
+            for name, status, text in rows:
+                status = bench_status(bench, status, {bench: extracted} if extracted else {})
+                lines.append(f"| {name} | {cell(status)} | {cell(text)} |")
         lines += ["", "Figures of each bench as printed:", "", "```"]
         for bench in benches:
             lines += results[(corner, bench)][2]

@@ -8,6 +8,7 @@ the commit and run time that `make signoff` wrote to build/signoff/ironshunt/run
 replaces the text between the two result markers of the README.
 """
 
+import glob
 import json
 import os
 import re
@@ -21,6 +22,7 @@ RUN = os.path.join(ROOT, "build", "signoff", "ironshunt")
 TABLE = "build/signoff/ironshunt/spec/table.md"
 BEGIN = "<!-- results: begin, written by scripts/results_table.py -->"
 END = "<!-- results: end -->"
+EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$", re.M)
 
 
 def rows():
@@ -34,37 +36,26 @@ def rows():
     return by_about
 
 
-def drawn_benches(config=None):
-    """Names of the benches that simulate a drawn cell, and those cells, from the configuration.
+def extracted_cells(paths):
+    """The cells that these netlists hold as Magic extracted them, by the header that signoff gives each."""
+    found = set()
+    for path in paths:
+        with open(path) as handle:
+            found.update(EXTRACTED.findall(handle.read()))
+    return sorted(found)
 
-    A deck holds a cell when it names it or includes the top level, and a command bench when its
-    cell list names it.
-    """
-    with open(config or os.path.join(ROOT, CONFIG), "rb") as handle:
-        loaded = tomllib.load(handle)
-    drawn = [cell["name"] for cell in loaded.get("cell", []) if cell.get("layout")]
+
+def drawn_benches(spec):
+    """Each bench of a run's spec folder whose decks simulated a drawn cell, with those cells."""
     holding = {}
-    for bench in loaded.get("bench", []):
-        if "deck" in bench:
-            with open(os.path.join(ROOT, bench["deck"])) as handle:
-                text = handle.read()
-            held = [name for name in drawn if re.search(rf"\b{name}\b", text)
-                    or re.search(r"^\.include\s+ip/ironshunt\.spice\s*$", text, flags=re.M)]
-        else:
-            cells = bench.get("cell", [])
-            held = [name for name in drawn if name in ([cells] if isinstance(cells, str) else cells)]
-        if held:
-            holding[bench["name"]] = held
+    for bench in sorted(os.listdir(spec)):
+        if cells := extracted_cells(glob.glob(os.path.join(spec, bench, "*", "cells.spice"))):
+            holding[bench] = cells
     return holding
 
 
-def status_of(row, status, holding):
-    """signoff calls a run 'on the schematic' while any cell is one; name the drawn ones."""
-    return bench_status(row["figure"].split(".")[0], status, holding)
-
-
 def bench_status(bench, status, holding):
-    """The status of a row of this bench, naming the drawn cells that its bench simulates extracted."""
+    """signoff calls a run 'on the schematic' while any of its cells is one; name the extracted ones."""
     if bench not in holding or " on the schematic" not in status:
         return status
     drawn = " and ".join(name.replace("ironshunt_", "") for name in holding[bench])
@@ -88,8 +79,8 @@ def run_record():
     return commit, dirty, seconds
 
 
-def table(by_about, holding=None):
-    holding = drawn_benches() if holding is None else holding
+def table(by_about):
+    holding = drawn_benches(os.path.join(RUN, "spec"))
     with open(os.path.join(RUN, "spec", "table.md")) as handle:
         lines = [line for line in handle if line.startswith("|")][2:]
     with open(os.path.join(RUN, "report.json")) as handle:
@@ -99,7 +90,8 @@ def table(by_about, holding=None):
     source = f"commit {commit[:12]}" + " with uncommitted changes" * dirty
     out = [f"Figures of `signoff run {CONFIG}` on {source} ({stamp}, {seconds // 60} min {seconds % 60} s, "
            f"verdict {verdict}); every figure below says in its Status whether it comes from the "
-           "schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of "
+           "schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them. "
+           "The full table, with the least and greatest value of "
            f"each row, is `{TABLE}` after that run.", "",
            "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]
     for line in lines:
@@ -110,7 +102,11 @@ def table(by_about, holding=None):
         if about not in by_about:
             raise SystemExit(f"row not in the configuration: {about}")
         name = by_about[about]["name"]
-        status = status_of(by_about[about], status, holding)
+        bench = by_about[about]["figure"].split(".")[0]
+        kept = glob.glob(os.path.join(RUN, "spec", bench, "*", "cells.spice"))
+        if " on the schematic" in status and not kept:
+            raise SystemExit(f"the run kept no netlist of bench {bench}, so row {name} cannot say what it ran on")
+        status = bench_status(bench, status, holding)
         out.append(f"| {name} | {limit} | {worst or 'none'} | {unit} | {where or '-'} | {status} |")
     if missing := [row["name"] for about, row in by_about.items() if about not in
                    {split(line)[0] for line in lines}]:

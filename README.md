@@ -53,7 +53,7 @@ says whether its cell was extracted or schematic.
   cascoded pfet_01v8_lvt mirror load, and bleeding sources keep most of the pair current out of
   the mirror. The output node pg drives a Monticelli class-AB X stage. Its 1200 um2 PMOS and 432
   um2 NMOS are copied by an equal Z+ stage, and the PMOS cascodes are biased from a replica at
-  full-scale current density. A 7.4 pF capacitor from pg to ng keeps the NMOS half in step above
+  full-scale current density. A 7.3 pF capacitor from pg to ng keeps the NMOS half in step above
   the floating-pair pole, and a 1250 um2 gate capacitor behind 5 kOhm on pg compensates the loop.
   The block bench `sense_dc` (extracted sense core, ideal 10 uA bias) gives alpha 0.9974 to
   0.9988, beta 0.9996 to 0.9998 and R_X 1.3 to 4.1 Ohm over the three corners.
@@ -108,8 +108,8 @@ where the row asks for them. The sense core is drawn (next section), and every r
 holds it runs on its netlist as Magic extracts it, with wire capacitance and no wire resistance
 (parasitics "c"), beside the bias and filter schematics with their estimated wire capacitors.
 signoff's own table calls such a run "on the schematic", since two of its cells are; the Status
-column below names the extracted core wherever the bench holds it, which
-`scripts/results_table.py` reads from each bench's deck. The rows bias_startup,
+column below names the extracted core wherever the run's own netlists of that bench hold Magic's
+extraction, which `scripts/results_table.py` reads from the run's folder. The rows bias_startup,
 bias_startup_branch and filter_rejection do not hold the sense cell and are schematic figures.
 Kind models checks neither the corners nor the netlists. For the run below, a script outside the
 project read the head of each of its 484 run decks (process, res and cap files, temperature,
@@ -127,7 +127,7 @@ script and left out, and an operating point whose bias outputs carry no current 
 that are not met, and parts not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit 116f138293fb (2026-12-24, 7 min 16 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit 116f138293fb (2026-12-24, 7 min 16 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
