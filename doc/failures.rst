@@ -416,10 +416,12 @@ Headroom bench on the extracted netlist
 The headroom bench found its devices by the schematic's names and refused the extracted
 netlist, whose devices are fingers with names of Magic's own. Fix: it maps each finger to the
 one schematic device with its model, gate, body, pair of ends and length (within 1%), and leaves
-out the dummies, whose drain, gate and source are one net. Three things of the
-extraction had to be handled, and any finger that maps to no device is an error: the finger
-numbers change from one extraction to the next, Magic swaps drain and source on some fingers (so
-|vds| is judged, not its sign), and it lumps the junction areas of a group onto one finger.
+out the dummies, whose drain, gate and source are one net. Any finger that maps to no device is
+an error. The finger numbers change from one extraction to the next, so the bench names a finger
+only beside its schematic device, and Magic swaps drain and source on some fingers, so |vds| is
+judged and not its sign. Magic also lumps the junction areas of a net onto one finger (a VDD
+dummy carries 688 um2), which shifts junction leakage and capacitance between fingers but not
+the names or terminals that the bench maps.
 
 Sense currents read through probes of the schematic
 ---------------------------------------------------
@@ -470,9 +472,9 @@ moved by more:
   the extraction at each finger's width.
 - The offset row reads 1.81 mV at ff_hot extracted and 1.87 mV on the schematic, and its
   negative end moves by 20 to 33%, because the mean of the 30 samples moves (0.33 against
-  0.09 mV at ff_hot and 1.1 V common mode). The extracted cell holds its 61 MOS as 319 fingers, each
-  with its own mismatch draw scaled by its own area, so the same fixed seeds deal other
-  numbers. A second seed at tt (``--seed 7``) gave a sigma of 0.477 mV extracted against
+  0.09 mV at ff_hot and 1.1 V common mode). The extracted cell holds its 61 MOS as 319
+  fingers, each with its own mismatch draw scaled by its own area, so the same fixed seeds deal
+  other numbers. A second seed at tt (``--seed 7``) gave a sigma of 0.477 mV extracted against
   0.606 mV on the schematic, and the first seed 0.458 against 0.537 mV, differences of 15 and 21%
   against a sampling error of about 13% on each sigma of 30 samples; the sensitivity budget of
   ``make offset-budget`` (0.639 mV sigma, schematic) is the figure that does not depend on the
