@@ -8,7 +8,7 @@ ROW_BLOCKS := sense_z filter_ac
 JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test layout layout-png typical signoff crossings offset-budget clean
+.PHONY: all test layout layout-png typical signoff crossings offset-budget datasheet-plots clean
 
 all: test
 
@@ -87,3 +87,29 @@ offset-budget: $(VENV)/ready
 	python3 scripts/offset_budget.py write build/offset_budget
 	signoff sim runs/offset_budget.toml sensitivity --corner $(BUDGET_CORNER) --samples 0 > build/offset_budget/sim.log 2>&1 || { cat build/offset_budget/sim.log; exit 1; }
 	python3 scripts/offset_budget.py sum build/signoff/offset_budget.sim.sensitivity/spec/sensitivity/$(BUDGET_CORNER)/run.log
+
+# the datasheet's curves, outside CI; each call of signoff sim empties its folder, so its data file
+# is copied out before the next one. An operating point that falls back to a transient one is
+# refused, and so is a run whose sense core was not the extracted one.
+DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_BENCHES := ac step error
+DATASHEET := build/datasheet
+datasheet-plots: $(VENV)/ready build/layout/ironshunt_sense.gds
+	@rm -rf $(DATASHEET); mkdir -p $(DATASHEET); started=$$(date +%s); \
+	commit=$$(git rev-parse HEAD); \
+	changed=$$(git status --porcelain | cut -c4- | grep -v '^doc/datasheet_[a-z]*\.png$$'); \
+	for corner in $(DATASHEET_CORNERS); do mkdir -p $(DATASHEET)/$$corner; for bench in $(DATASHEET_BENCHES); do \
+	  echo "datasheet-plots: $$bench at $$corner"; \
+	  log=$(DATASHEET)/$$corner/$$bench.log; \
+	  run=build/signoff/datasheet.sim.datasheet_$$bench/spec/datasheet_$$bench/$$corner; \
+	  signoff sim runs/datasheet.toml datasheet_$$bench --corner $$corner -j $(JOBS) --samples 0 > $$log 2>&1 \
+	    || { cat $$log; exit 1; }; \
+	  grep '^datasheet_' $$log; \
+	  if grep -q 'Transient op' $$run/run.log; then \
+	    echo "datasheet-plots: an operating point of $$bench at $$corner failed"; exit 1; fi; \
+	  grep -q 'ironshunt_sense, extracted by Magic$$' $$run/cells.spice \
+	    || { echo "datasheet-plots: $$bench at $$corner did not simulate the extracted sense core"; exit 1; }; \
+	  cp $$run/datasheet_$$bench.txt $(DATASHEET)/$$corner/ || exit 1; \
+	done; done; \
+	python3 scripts/datasheet_plots.py $(DATASHEET) doc --commit $$commit $${changed:+--dirty} || exit 1; \
+	echo "datasheet-plots: doc/datasheet_ac.png, doc/datasheet_step.png and doc/datasheet_error.png from commit $$commit$${changed:+ with local changes}, $$(( $$(date +%s) - started )) s"

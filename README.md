@@ -225,6 +225,7 @@ that failed stands in `signoff/pending`.
 | `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
 | `make offset-budget` | Writes copies of the cells with a source in series with every DVCC gate, runs `runs/offset_budget.toml` at ff_hot outside CI, and prints the offset sigma and each device's share of it. |
 | `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
+| `make datasheet-plots` | Runs the three benches of `runs/datasheet.toml` (gain and phase, the full-scale step, and the error over the shunt range at 0.8 and 1.1 V common mode) outside CI at tt, ss_cold and ff_hot without mismatch, on the extracted sense core with the bias and filter schematics, and draws `doc/datasheet_ac.png`, `doc/datasheet_step.png` and `doc/datasheet_error.png` with `scripts/datasheet_plots.py`. Each picture names the commit that it came from, and the target prints it. |
 
 `.ci/run` runs `make test` and `make layout`, and then `signoff run` on each configuration in
 `signoff/`.
