@@ -140,7 +140,7 @@ def plot_step(data, path, note):
 
 
 def plot_error(data, path, note):
-    plot, (axes,) = figure(3.6)
+    plot, (axes,) = figure(3.5)
     styles = dict(zip(COMMON_MODES.values(), ("-", "--")))
     for corner, (shunt, errors) in data.items():
         for common, error in errors.items():

@@ -15,8 +15,6 @@ set wr_singlescale
 set wr_vecnames
 wrdata datasheet_step.txt v(out) v(ref)
 let output = v(out) - v(ref)
-meas tran top avg output from=4.5u to=5u
-let step_mv = top * 1000
-echo "step_mv = $&step_mv"
+meas tran full_scale_v avg output from=4.5u to=5u
 .endc
 .end
