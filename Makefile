@@ -8,7 +8,7 @@ ROW_BLOCKS := sense_z filter_ac
 JOBS := 2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test layout layout-png typical signoff crossings offset-budget datasheet-plots clean
+.PHONY: all test layout layout-png typical signoff crossings offset-budget datasheet-plots distributions model-loads clean
 
 all: test
 
@@ -113,3 +113,32 @@ datasheet-plots: $(VENV)/ready build/layout/ironshunt_sense.gds
 	done; done; \
 	python3 scripts/datasheet_plots.py $(DATASHEET) doc --commit $$commit $${changed:+--dirty} || exit 1; \
 	echo "datasheet-plots: doc/datasheet_ac.png, doc/datasheet_step.png and doc/datasheet_error.png from commit $$commit$${changed:+ with local changes}, $$(( $$(date +%s) - started )) s"
+
+# long offset and gain distributions on the DVCC model, outside CI: the model bench and the offset
+# bench's 30 mismatch samples at each locked corner, then 100,000 model samples a corner and common mode
+DISTRIBUTIONS := build/distributions
+LOCKED_CORNERS := tt ss_cold ff_hot
+distributions: $(VENV)/ready build/layout/ironshunt_sense.gds
+	@rm -rf $(DISTRIBUTIONS); mkdir -p $(DISTRIBUTIONS); \
+	for corner in $(LOCKED_CORNERS); do mkdir -p $(DISTRIBUTIONS)/$$corner; \
+	  echo "distributions: model and offset benches at $$corner"; \
+	  signoff sim $(CONFIG) model --corner $$corner -j $(JOBS) > $(DISTRIBUTIONS)/$$corner/model.log 2>&1 \
+	    || { cat $(DISTRIBUTIONS)/$$corner/model.log; exit 1; }; \
+	  cp build/signoff/ironshunt.sim.model/spec/model/$$corner/model_parameters.json $(DISTRIBUTIONS)/$$corner/ || exit 1; \
+	  signoff sim $(CONFIG) offset --corner $$corner -j $(JOBS) > $(DISTRIBUTIONS)/$$corner/offset.log 2>&1; \
+	  grep '^row ' $(DISTRIBUTIONS)/$$corner/offset.log; \
+	  python3 -m model.distributions collect build/signoff/ironshunt.sim.offset/spec/offset $$corner \
+	    $(DISTRIBUTIONS)/$$corner/samples.csv || exit 1; \
+	done; \
+	python3 -m model.distributions $(DISTRIBUTIONS) runs/distributions.md doc
+
+# the channel's ac at 0, 2 and 4 pF on OUT against the model's cutoff, outside CI
+model-loads: $(VENV)/ready build/layout/ironshunt_sense.gds
+	@{ echo "# The model's cutoff against the channel's f3db at 0, 2 and 4 pF on OUT"; echo; \
+	  echo "Written by \`make model-loads\` from \`signoff sim runs/model_loads.toml model_loads\` on commit $$(git rev-parse --short=12 HEAD)$$([ -n "$$(git status --porcelain | grep -v runs/model_loads.md)" ] && echo ' with local changes'), $$(date -u +%Y-%m-%d); the model from its block benches and the channel on transistors, both with the extracted sense core and the bias and filter schematics."; \
+	  echo; echo "| Corner | OUT load (pF) | Model cutoff (MHz) | Channel f3db (MHz) | Difference (%) |"; echo "|---|---|---|---|---|"; } > build/model_loads.md; \
+	status=0; for corner in $(LOCKED_CORNERS); do \
+	  signoff sim runs/model_loads.toml model_loads --corner $$corner -j $(JOBS) > build/model_loads_$$corner.log 2>&1 || status=1; \
+	  python3 -m model.loads build/signoff/model_loads.sim.model_loads/spec/model_loads/$$corner/command.log $$corner \
+	    >> build/model_loads.md || { cat build/model_loads_$$corner.log; status=1; }; \
+	done; cp build/model_loads.md runs/model_loads.md; cat runs/model_loads.md; exit $$status
