@@ -268,7 +268,7 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
        telescopic sense DVCC and misses 8 MHz (third table, case 1).
      - Row ``sense_crossing``, in the pending list.
    * - 2
-     - pfet_01v8_lvt matches 2.5 times worse than the input pairs (13.89 mV um), so the loads
+     - pfet_01v8_lvt matches 2.0 times worse than the input pairs (10.89 mV um), so the loads
        alone take the offset past 2.0 mV.
      - blocker
      - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do

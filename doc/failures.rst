@@ -179,7 +179,7 @@ mirror into ng, and small X and Z+ PMOS in strong inversion with a capacitor on 
 10.5 mV (30 samples, ss_cold, sigma 3.26 mV), R_Z 0.6 to 0.9 MOhm, and the floating pair
 collapsed at ss_cold (xmcn 109 mV short). Cause: each diode node carries about 0.8 pF of pair
 drain, and a load pole near 30 MHz then needs a load transconductance whose mismatch, referred
-through G1, is at least about 1.1 mV a path with the kit's pfet_01v8_lvt (13.89 mV um).
+through G1, is at least about 0.9 mV a path with the kit's pfet_01v8_lvt (10.89 mV um).
 Smaller bleeds did not help, since the pair drains, not the bleeds, load the node. Not kept.
 
 Symmetrical sense DVCC with drain cascodes

@@ -23,7 +23,7 @@ PARENT_OF = {"ironshunt_dvcc_sense": "xsense", "ironshunt_dvcc_filter": "xfilter
 # pelgrom slope of the threshold in mV um, per device: vth0_slope of the kit's mismatch parameters
 PELGROM = {
     "sky130_fd_pr__nfet_01v8_lvt": 5.456,
-    "sky130_fd_pr__pfet_01v8_lvt": 13.89,
+    "sky130_fd_pr__pfet_01v8_lvt": 10.89,
     "sky130_fd_pr__pfet_01v8": 5.856,
     "sky130_fd_pr__nfet_01v8": 3.356,
 }

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 
 import pytest
@@ -44,10 +45,10 @@ def test_budget_has_known_answer_and_worst_first_in_both_orders():
     for lines in ([small, large], [large, small]):
         rows = offset_budget.budget(lines)
         assert [row[1] for row in rows] == ["filter_xmp", "sense_xmy1"]
-        assert rows[0][0] == pytest.approx(0.2 * 13.89 / 5)
+        assert rows[0][0] == pytest.approx(0.2 * 10.89 / 5)
         assert rows[1][0] == pytest.approx(0.5 * 5.456 / 10)
     report = offset_budget.report(offset_budget.budget([small, large]))
-    total = math.hypot(0.2 * 13.89 / 5, 0.5 * 5.456 / 10)
+    total = math.hypot(0.2 * 10.89 / 5, 0.5 * 5.456 / 10)
     assert report[0] == f"sigma_mv = {total:.4f}"
     assert report[1] == f"three_sigma_mv = {3 * total:.4f}"
 
@@ -63,3 +64,15 @@ def test_budget_has_known_answer_and_worst_first_in_both_orders():
 def test_budget_refuses_a_missing_or_garbled_log(lines):
     with pytest.raises(offset_budget.BudgetError):
         offset_budget.budget(lines)
+
+
+def test_pelgrom_slopes_are_the_kits():
+    globals_path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous",
+                                "models_global.spice")
+    if not os.path.exists(globals_path):
+        pytest.fail(f"the kit's {globals_path} is missing, so the slopes cannot be checked")
+    text = open(globals_path).read()
+    for model, slope in offset_budget.PELGROM.items():
+        match = re.search(rf"^\+\s*sw_mm_vth0_{model}\s*=\s*([-+0-9.eE]+)", text, re.M)
+        assert match, model
+        assert slope == pytest.approx(1e3 * float(match[1]), rel=1e-6), model
