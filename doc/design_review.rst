@@ -32,8 +32,10 @@ First review
      - C_eff counts the OUT node and its load. The MIM array is sized from the response of the
        whole channel with the 2 pF load in place (second review, case 2), and the 2 pF load is
        stated as a condition of every bandwidth figure.
-     - ``ac`` bench with 2 pF on OUT at every corner (row ``bandwidth``). The run at 0, 2 and
-       4 pF against the model's cutoff is not built yet (pending ``model``).
+     - ``ac`` bench with 2 pF on OUT at every corner (row ``bandwidth``), and ``make
+       model-loads`` (``runs/model_loads.md``), where the channel's f3db at 0, 2 and 4 pF lies
+       within 1.04% of the DVCC model's cutoff at the three corners (row ``model_cutoff`` holds
+       the 2 pF case to 5% in every run).
    * - 2
      - res_high_po has a positive temperature coefficient, so the crossings that the locked
        corners leave out (res high at 105 C, res low at -20 C) reach the bandwidth limits.
@@ -54,16 +56,19 @@ First review
      - major
      - Each sense pair has its body tied to its common source (isolated p-well), and the Y1/Y2
        tail is a long, cascoded device.
-     - ``gain`` bench at 0.8 and 1.1 V (rows ``gain`` and ``gain_mismatch``). The block bench of
-       alpha at 0.8, 0.95 and 1.1 V comes with the model (pending ``model``).
+     - ``gain`` bench at 0.8 and 1.1 V (rows ``gain`` and ``gain_mismatch``), and the model
+       bench, which measures alpha with the X stage unloaded at 0.8, 0.95 and 1.1 V: 0.9997 to
+       1.0002 at the three corners.
    * - 4
      - At DC the integrator forces the filter's Z- current to zero, so the Z- copy mismatch
        I_os refers to the input as R_G I_os, not as a voltage offset over 8.
      - major
      - The budget carries R_G sigma(I_os) at 0.12 mV (I_os at most 100 nA sigma).
-     - ``offset`` bench with mismatch at both common modes (rows ``offset``, ``cmrr``). Printing
-       the Z- current at zero input beside the offset needs the model's block bench (pending
-       ``model``).
+     - ``offset`` bench with mismatch at both common modes (rows ``offset``, ``cmrr``). The
+       model bench prints the filter's Z- current at zero input (-25.5 to -5.5 nA, sigma 190
+       to 313 nA over the corners, above the budget's 100 nA, while the offset row is met) and
+       carries it into the model's offset as R_G I_os; the model's |mean| + 3 sigma (1.69 to
+       1.83 mV) lies 0.02 to 0.23 mV above the 30-sample rows (``runs/distributions.md``).
    * - 5
      - The output-stage transconductance sets both R_X and the Z+ copy error, so their product
        fixes the copy term at sigma(dV_T) / (sqrt(2) A1) whatever the quiescent current.
@@ -71,8 +76,8 @@ First review
      - The sense input stage has at least 60 dB of gain.
      - ``offset`` and ``gain`` benches, and the ``sense_dc`` block bench, which prints R_X at
        the XS port: 2.5 to 5.1 Ohm over the corners, above the budget's 3 Ohm, with the gain rows
-       met because the Z+ copy is drawn 0.65% wide. The block bench of R_X at 0, 3 and 27 uA
-       for the model comes with it (pending ``model``).
+       met because the Z+ copy is drawn 0.65% wide. The model bench measures R_X at 0, 3 and
+       27 uA on the extracted core: 1.2 to 3.1 Ohm.
    * - 6
      - With zero bias current R still ties OUT to REF, so a channel that never starts reads
        0.800 V at zero input and a start-up bench at zero input passes it.
@@ -116,7 +121,9 @@ Second review
      - major
      - A project row holds the gain with fixed-seed mismatch to the same window. The model's
        sigmas of alpha, beta and R/R_G come with the model.
-     - Row ``gain_mismatch`` (30 samples, every corner). Model terms pending (``model``).
+     - Row ``gain_mismatch`` (30 samples, every corner), and the model bench's gain sigma from
+       every DVCC device and the resistor ratio (0.26 to 0.45%), which ``make distributions``
+       draws 100,000 times a corner beside the 30 samples (sigma within 2% of theirs).
    * - 2
      - Poles of the follower and the Z- path lie inside the integrator loop, so a 20 MHz pole
        moves f_c by about 6% rather than under 1%.

@@ -500,3 +500,72 @@ draws MIM units of at most 30 by 30 um, so the first layout could not hold it. F
 units in parallel (7.3 pF against 7.4 pF), two beside the resistor array and two inside the
 PMOS n-well. The finger counts of the schematic's MOS were set at the same time to those of the
 drawn units, so that its junction areas and finger widths are the layout's.
+
+Model bench: every operating point restarted from zero
+------------------------------------------------------
+
+The first model bench stepped each DVCC device's threshold with ``alter`` of its ``delvto`` and
+ran an ``op`` for each step. The sense deck took 119 s at tt, because every ``op`` of the
+extracted sense block started from zero and needed gmin stepping (about 0.35 s each). Gate
+sources in place of ``delvto`` did not help, and neither did a DC sweep of a selector node:
+signoff's start-up file sets ``ngbehavior=hsa``, and in that mode ngspice solves each point of a
+DC sweep from zero as well (63 s for one sweep, against 5 s without it). Fix: a short first
+pass finds the block's operating point and writes every node voltage as a ``.nodeset``, and
+the main deck runs with ``reltol=1e-6``. Each operating point then starts next to its answer
+and converges without gmin stepping, and the stepped values agree with fresh operating points
+to 1e-13 A. The sense deck takes about 30 s.
+
+Model bench: no noise plot by name
+----------------------------------
+
+``setplot noise1`` after the sense block's noise analysis found no plot of that name in the full
+deck, although a short deck with the same lines found it, so the density was never read and the
+bench stopped. Fix: ``setplot previous`` after the analysis, which takes the spectrum whatever
+its number.
+
+Model's cutoff 23% low from the filter's Z- copy
+------------------------------------------------
+
+The first model took the filter's current tracking as the chord of its Z- current between X
+currents of 3 and 27 uA, 0.746, and predicted 1.18 MHz at tt against the channel's 1.539 MHz.
+The filter's Z- copy stops following X near 27 uA (its small-signal tracking there is 0.03),
+which the chord averaged in, while the integrator holds the X current near zero. Fix: the filter
+port is taken at zero X current (small-signal beta 0.9986 at tt). The Z- copy's compression at
+large X currents matters only during large steps, which the settling row covers.
+
+Model's cutoff 3 to 4% off from a lumped filter port
+----------------------------------------------------
+
+With the filter as a real R_X, its tracking measured with the 2 pF load on OUT, and its CF node as
+a capacitance read at 1 MHz, the model's cutoff was 2.6% low at tt and 5.19% low at ss_cold,
+over the 5% row; with the tracking and Z- copy measured with OUT open it was 3.9% high. The
+filter's X impedance (1.2 kOhm at DC, the follower's own loop gain), the phase of its Z- copy and
+the frequency dependence of its CF admittance each move the response near f_c by a few percent,
+and measuring the tracking with the load in place counted the load twice. Fix: the filter is
+taken as the two-port that it is between CF and OUT, with its tracking, X impedance, Z- copy and
+CF admittance measured over frequency with OUT open, and the channel's OUT load added outside
+it. The cutoff then lands within 0.014 to 1.015% of the channel's f3db at the three corners, and
+within 1.04% at 0, 2 and 4 pF.
+
+Offset budget with a wrong threshold slope
+------------------------------------------
+
+``scripts/offset_budget.py`` carried 13.89 mV um as the Pelgrom slope of pfet_01v8_lvt, where
+the kit's ``sw_mm_vth0_sky130_fd_pr__pfet_01v8_lvt`` is 10.89 mV um, so every pfet_01v8_lvt
+share was 1.63 times too large in variance. The model bench, which reads the slopes from the
+kit's file, gave 0.570 mV sigma at ff_hot against the budget's 0.639 mV, which showed it. Fix:
+10.89 mV um, with a test that compares every slope of the budget with the kit's file. ``make
+offset-budget`` now gives 0.5695 mV sigma at ff_hot (schematic), 3 sigma 1.708 mV, and the
+model bench 0.5696 mV on the extracted core.
+
+Planted R_Z fault that moved the gain by the copy instead
+---------------------------------------------------------
+
+The planted fault for the model was first sought among the Z+ cascode gates on a wrong bias net.
+Every PMOS cascode gate higher than pc collapsed the Z+ copy current itself (gain 4.2 to 5.5);
+a gate on a lower net left the uncascoded copy at 0.6 to 2.1 MOhm and raised the gain, because
+xmpz then sat at a larger source-drain voltage than its X-side twin; the NMOS cascode on a high
+net only reached 1.3 MOhm. Kept: the NMOS cascode's gate on its own drain at OUT, which leaves
+the copy current within 0.9 mV of offset and drops R_Z to 0.05 to 0.19 MOhm at 0.8 V and 1.3 to
+1.5 MOhm at 1.1 V. Because that R_Z changes tenfold over the swing, the model's three-point mean
+of G_Z is 0.9 to 4.0% from the transistors under the fault, which the fault's record states.

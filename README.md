@@ -76,11 +76,11 @@ says whether its cell was extracted or schematic.
   specification's 2.0 mV but over the project's 1.8 mV budget. The schematic read 1.87 mV on the
   same commit (`signoff sim --schematic`), and `doc/failures.rst` says why the two differ. `make
   offset-budget` (schematic, ff_hot, 1.1 V common mode) puts 1 mV in series with each DVCC gate
-  and weighs each shift by the kit's Pelgrom sigma of that device. It gives 0.639 mV sigma, so 3
-  sigma near 1.92 mV, which the 30-sample figures of the schematic (1.87 mV) and of the extracted
-  core (1.81 mV) match within their sampling error of about 13%. Of that variance, 36% comes from
-  the filter's 40 um2 X devices and their Z- copies, whose idle current rises from 4.8 uA at
-  ss_cold to 14.5 uA at ff_hot, 30% from the sense pairs and 20% from the sense mirror.
+  and weighs each shift by the kit's Pelgrom sigma of that device. On commit adf38d3 it gives
+  0.570 mV sigma, so 3 sigma near 1.71 mV. Of that variance, 38% comes from the sense pairs, 37%
+  from the filter's 40 um2 X devices and their Z- copies, whose idle current rises from 4.8 uA at
+  ss_cold to 14.5 uA at ff_hot, and 15% from the sense mirror. The DVCC model's bench makes the
+  same sum on the extracted core and gives 0.570 mV at ff_hot (next section).
 - Pure R C from the kit's equations (block bench `passives`: the four R units, one MIM unit times
   seven, and 3.8 pF of load, node and compensation capacitance that does not follow the MIM
   corner, which is the filter cell's C_eff of 9.44 pF at tt less the array; schematic) gives 1.678
@@ -98,6 +98,39 @@ says whether its cell was extracted or schematic.
   positive path through the REF gate. The filter loop is broken both at OUTFB and at DRIVE, and at
   OUTFB its return ratio stays under 0 dB, since the capacitor path through CF carries the
   follower above f_c.
+
+## The DVCC model
+
+`model/dvcc.py` is a behavioural model of the non-ideal DVCC and of the channel built from two
+of them. Each DVCC has voltage tracking alpha, current tracking beta, R_X, R_Z, C_Z and C_Y at
+its ports, an input offset, a Z current offset and a noise density, and its tracking over
+frequency. The channel adds R, R_G, the MIM array and the OUT load, and the model gives the DC
+gain (with the error that R_X, R_Z and the filter's CF node set), the cutoff, the offset and the
+noise. The filter's Z- current offset refers to the input as R_G I_os.
+
+The command bench `model` (`python3 -m model.bench`, in the channel's configuration) measures
+every parameter at each corner in decks of its own, on the netlists that signoff hands it (the
+extracted sense core and the bias and filter schematics), and writes them to
+`model_parameters.json` in its run folder. On the sense cell, with the channel's bias: alpha with
+the X stage unloaded at 0.8, 0.95 and 1.1 V common mode; beta, R_X and the Z+ current at X
+currents of 0, 3 and 27 uA; R_Z at OUT - REF of 0, 0.15 and 0.3 V; C_Z, C_Y, the tracking over
+frequency and the noise density from .noise. On the filter cell, held at CF: its X port over
+frequency with OUT open, its R_Z at CF, the Z- current at zero input and its noise. The offset
+and gain sigmas come from the kit's mismatch coefficients with each block's operating point:
+every DVCC MOS gets a 1 mV gate step in turn, and its shift of offset and gain is weighed by the
+kit's threshold sigma for its area, with the res_high_po sigma of R against R_G added. The same
+command simulates the channel's DC gain and ac at that corner and prints the model's figures
+beside them. It takes about a minute a corner.
+
+On commit adf38d3 (`make distributions`, which runs the bench at each locked corner), the model's
+DC gain is 7.9635 to 7.9722 V/V against the channel's 7.9638 to 7.9714, a difference of 0.003 to
+0.010% (row `model_gain`, at most 0.3%). Its cutoff is within 0.014 to 1.015% of the channel's
+f3db with 2 pF on OUT (row `model_cutoff`, at most 5%), and within 1.04% at 0, 2 and 4 pF
+(`make model-loads`, `runs/model_loads.md`). The model's offset, |mean| + 3 sigma, is 1.69 to
+1.83 mV, and 100,000 draws a corner and common mode put 0.025 to 0.064% of channels outside
++/-2.0 mV and up to 0.03% outside the gain window (`runs/distributions.md`, with
+`doc/distribution_offset.png` and `doc/distribution_gain.png`). `doc/datasheet.rst` lists the
+parameters at each corner.
 
 ## Results
 
@@ -198,7 +231,7 @@ is 207.99 by 676.0 um, so ironshunt_sense.area_um2 is 140,601, under the 0.15 mm
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of the project and must
-see fail, in the run that the table of results names (both of the channel's caught) and in the
+see fail, in the run that the table of results names (all three of the channel's caught) and in the
 sense core's run named above.
 
 | Patch | Configuration | Slip | Caught by |
@@ -206,11 +239,21 @@ sense core's run named above.
 | startup_injector_open | the channel | the bias start-up injector left open | row startup at ss_cold |
 | rg_half_open | the channel, rebuilt with `make layout` | the drawn R_G unit's REF end on a misspelt net, so R_G doubles | row function_tt (the gain falls to about 4) |
 | r_unit_on_dummy_net | the sense core, rebuilt with `make layout` | a unit of R wired as a dummy, cutting the chain from OUT to REF | LVS |
+| z_cascode_gate_on_out | the channel, rebuilt with `make layout` | the gate of the sense Z+ NMOS cascode on its own drain at OUT instead of vbnc, so the cascode no longer screens the Z+ sink | row model_gain_range: the model's gain falls to 7.735, 7.802 and 7.444 V/V at tt, ss_cold and ff_hot |
+
+Under the last fault the model bench (`signoff sim signoff/ironshunt.toml model` on a copy of commit
+6bd3c4d with the patch applied and the core redrawn) reads R_Z, as the mean conductance over the
+gain's swing at 0.8 V common mode, at 0.40, 0.59 and 0.19 MOhm at tt, ss_cold and ff_hot, where the
+product reads 27 to 38 MOhm, and the model's gain at 7.735, 7.802 and 7.444 V/V. The channel's own
+gain falls to 7.861, 7.875 and 7.756 V/V. The model misses the transistors there by 0.9 to 4.0%,
+because the faulty R_Z changes tenfold over the swing and the model takes it at three points.
 
 ## Set-up and use
 
 The project needs these tools on PATH: ngspice, Magic, netgen, make, Python 3.11 or newer, the
-SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. Only the
+SKY130 kit under `$PDK_ROOT` (sky130A), and `signoff`, the project's sign-off command. The
+Python packages of `requirements.txt` (numpy, pytest and matplotlib) go into `build/venv` with
+the first make target. Only the
 last line `SIGNOFF PASS` of `signoff run` is signed off; `SIGNOFF OPEN` means that everything
 that failed stands in `signoff/pending`.
 
@@ -225,6 +268,8 @@ that failed stands in `signoff/pending`.
 | `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
 | `make offset-budget` | Writes copies of the cells with a source in series with every DVCC gate, runs `runs/offset_budget.toml` at ff_hot outside CI, and prints the offset sigma and each device's share of it. |
 | `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
+| `make distributions` | Runs the model bench and the offset bench's 30 mismatch samples at tt, ss_cold and ff_hot outside CI, draws 100,000 channels a corner and common mode from the model, and writes `runs/distributions.md` with `doc/distribution_offset.png` and `doc/distribution_gain.png`. It fails when the model misses a limit, after writing the record. |
+| `make model-loads` | Runs the model bench with the channel's ac at 0, 2 and 4 pF on OUT (`runs/model_loads.toml`) at the three corners outside CI, and writes `runs/model_loads.md`. |
 | `make datasheet-plots` | Runs the three benches of `runs/datasheet.toml` (gain and phase, the full-scale step, and the error over the shunt range at 0.8 and 1.1 V common mode) outside CI at tt, ss_cold and ff_hot without mismatch, on the extracted sense core with the bias and filter schematics, and draws `doc/datasheet_ac.png`, `doc/datasheet_step.png` and `doc/datasheet_error.png` with `scripts/datasheet_plots.py`. Each picture names the commit that it came from, and the target prints it. |
 
 `.ci/run` runs `make test` and `make layout`, and then `signoff run` on each configuration in
@@ -239,5 +284,7 @@ that failed stands in `signoff/pending`.
 | benches/ | the channel's testbenches, and block testbenches in benches/blocks/ |
 | scripts/ | the picture of the layout, the measurements that testbenches hand their data to (margin, crossing, settling, overshoot, staircase error, start-up), the headroom bench, the offset budget, and the writers of the table above and of `runs/crossings.md` |
 | signoff/ | the two configurations (the channel, and the drawn sense core), their locked limits and the pending list |
+| model/ | the DVCC model, its command bench, the long distributions and the table of load runs |
+| runs/ | the configurations and records of the runs made outside CI (crossings, offset budget, datasheet curves, model loads, distributions) |
 | tests/ | unit tests, and the faults that signoff plants in tests/faults/ |
-| doc/ | the design review, the design failures and the picture of the layout |
+| doc/ | the datasheet with its curves, the design review, the design failures and the picture of the layout |
