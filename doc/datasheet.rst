@@ -87,7 +87,7 @@ Electrical characteristics
 
 Minimum, typical and maximum are over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res and cap low); typical is tt.
-They come from ``make signoff`` (``signoff run signoff/ironshunt.toml``) on commit adf38d3, on the
+They come from ``make signoff`` (``signoff run signoff/ironshunt.toml``) on commit efc5236, on the
 extracted sense core with the bias and filter schematics, 30 fixed-seed mismatch samples where a
 row asks for them. The column of crossings gives the range over the seven crossings that the
 locked corners leave out, from ``runs/crossings.md`` (``make crossings`` on commit 15be3b2, same

@@ -23,6 +23,7 @@ TABLE = "build/signoff/ironshunt/spec/table.md"
 BEGIN = "<!-- results: begin, written by scripts/results_table.py -->"
 END = "<!-- results: end -->"
 EXTRACTED = re.compile(r"^\* (\S+), extracted by Magic$", re.M)
+MODEL_BENCHES = ("model",)
 
 
 def rows():
@@ -55,11 +56,14 @@ def drawn_benches(spec):
 
 
 def bench_status(bench, status, holding):
-    """signoff calls a run 'on the schematic' while any of its cells is one; name the extracted ones."""
-    if bench not in holding or " on the schematic" not in status:
-        return status
-    drawn = " and ".join(name.replace("ironshunt_", "") for name in holding[bench])
-    return status.replace(" on the schematic", f" on the extracted {drawn} core, the rest on the schematic")
+    """signoff calls a run 'on the schematic' while any of its cells is one; name the extracted ones,
+    and say where the figure comes from the DVCC model rather than from a simulated netlist."""
+    if bench in holding and " on the schematic" in status:
+        drawn = " and ".join(name.replace("ironshunt_", "") for name in holding[bench])
+        status = status.replace(" on the schematic", f" on the extracted {drawn} core, the rest on the schematic")
+    if bench in MODEL_BENCHES:
+        status = status.replace(" on the ", " by the DVCC model, from block benches on the ", 1)
+    return status
 
 
 def split(line):
@@ -90,7 +94,8 @@ def table(by_about):
     source = f"commit {commit[:12]}" + " with uncommitted changes" * dirty
     out = [f"Figures of `signoff run {CONFIG}` on {source} ({stamp}, {seconds // 60} min {seconds % 60} s, "
            f"verdict {verdict}); every figure below says in its Status whether it comes from the "
-           "schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them. "
+           "schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, "
+           "and whether the DVCC model made it. "
            "The full table, with the least and greatest value of "
            f"each row, is `{TABLE}` after that run.", "",
            "| Row | Limit | Worst | Unit | Where | Status |", "|---|---|---|---|---|---|"]

@@ -180,6 +180,18 @@ def test_results_table_names_the_extracted_core_where_the_run_simulated_it(tmp_p
     assert lines["bandwidth"].endswith("| met on the schematic |")
 
 
+def test_results_table_names_the_model_for_its_rows(tmp_path, monkeypatch):
+    signoff_run(tmp_path / "run", list(results_table.rows()), RECORD, extracted=("model",))
+    monkeypatch.setattr(results_table, "RUN", str(tmp_path / "run"))
+    path = readme(tmp_path)
+    results_table.main(["results_table.py", str(path)])
+    lines = {line.split(" | ")[0][2:]: line for line in path.read_text().splitlines() if line.startswith("| ")}
+    expected = "| met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |"
+    assert lines["model_gain_range"].endswith(expected)
+    assert lines["model_cutoff"].endswith(expected)
+    assert lines["gain"].endswith("| met on the schematic |")
+
+
 def test_results_table_refuses_a_row_whose_run_kept_no_netlist(tmp_path, monkeypatch):
     signoff_run(tmp_path / "run", list(results_table.rows()), RECORD)
     (tmp_path / "run" / "spec" / "ac" / "tt" / "cells.spice").unlink()

@@ -145,10 +145,10 @@ column below names the extracted core wherever the run's own netlists of that be
 extraction, which `scripts/results_table.py` reads from the run's folder. The rows bias_startup,
 bias_startup_branch and filter_rejection do not hold the sense cell and are schematic figures.
 Kind models checks neither the corners nor the netlists. For the run below, a script outside the
-project read the head of each of its 484 run decks (process, res and cap files, temperature,
+project read the head of each of its 490 run decks (process, res and cap files, temperature,
 supply) and found each at its corner, found the mismatch samples switching mismatch on with 30
 seeds of their own at each corner, and found the netlist extracted by Magic in every deck of the
-11 benches that hold the sense cell.
+13 benches that hold the sense cell.
 `tests/test_netlists.py` holds every cell to kit devices, the bias and filter cells to wire
 estimates, and the drawn sense cell to no ideal element. The post scripts take their figures only
 from the data files that the same run's deck wrote, and fail where a file is missing or garbled or
@@ -160,7 +160,7 @@ script and left out, and an operating point whose bias outputs carry no current 
 that are not met, and parts not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit 116f138293fb (2026-12-24, 7 min 16 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit efc5236dc648 (2026-12-24, 9 min 2 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, and whether the DVCC model made it. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -171,13 +171,15 @@ Figures of `signoff run signoff/ironshunt.toml` on commit 116f138293fb (2026-12-
 | cmrr | at least 60 | 65.902 | dB | ss_cold sample 22 | met on the extracted sense core, the rest on the schematic |
 | settling | at most 1 | 0.6012 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
 | power | at most 1.5 | 1.1583 | mW | tt | met on the extracted sense core, the rest on the schematic |
-| model_gain | at most 0.3 | none | % | - | not measured |
+| model_gain | at most 0.3 | 0.0103 | % | tt | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
 | noise | at most 60 | 27.595 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
 | function_tt | at most 2.75 | 0.1684 | mV | tt | met on the extracted sense core, the rest on the schematic |
 | function | at most 2.75 | 0.1825 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
 | startup | at most 20 | 10.91 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
 | pm_sense | at least 60 | 62.904 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
 | pm_filter | at least 60 | 63.194 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
+| model_gain_range | at least 7.84, at most 8.16 | 7.9635 | V/V | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| model_cutoff | at most 5 | 1.015 | % | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
 | gain_mismatch | at least 7.84, at most 8.16 | 7.8604 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
 | bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
