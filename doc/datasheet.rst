@@ -279,8 +279,9 @@ The two common modes differ by about 0.13 mV, the channel's CMRR.
 .. image:: distribution_offset.png
    :width: 560
 
-Input offset: ff_hot at 1.1 V common mode, the worst place on the model, 100,000 model samples beside the channel's 30 fixed-seed
-mismatch samples (``make distributions`` on commit adf38d3).
+Input offset at ff_hot and 1.1 V common mode, the worst place on the model: 100,000 model
+samples beside the channel's 30 fixed-seed mismatch samples (``make distributions`` on commit
+adf38d3).
 
 .. image:: ironshunt_sense_layout.png
    :width: 360
@@ -313,7 +314,8 @@ its X port is measured with OUT open over frequency (tracking, X impedance, Z- c
 admittance at CF). The offset sigma is from the kit's mismatch coefficients with the block's
 operating point: every DVCC MOS gets a 1 mV gate step in turn, and its shift of the offset and
 of the gain is weighed by the kit's threshold sigma for its area; R against R_G adds the kit's
-res_high_po sigma. The bias cell's own mismatch is left out. The same command simulates the
+res_high_po sigma. The bias cell's own mismatch is left out, and so are the kit's small
+geometric factors on each device's threshold shift (within about 3%). The same command simulates the
 channel's DC gain and ac at that corner.
 
 The parameters below come from ``make distributions`` on commit adf38d3, which runs
