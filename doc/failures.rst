@@ -545,7 +545,18 @@ and measuring the tracking with the load in place counted the load twice. Fix: t
 taken as the two-port that it is between CF and OUT, with its tracking, X impedance, Z- copy and
 CF admittance measured over frequency with OUT open, and the channel's OUT load added outside
 it. The cutoff then lands within 0.014 to 1.015% of the channel's f3db at the three corners, and
-within 1.04% at 0, 2 and 4 pF.
+within 1.04% at 0, 2 and 4 pF. A second-order lowpass fitted at the -90 degree point of each
+tracking had been tried first and failed for the filter, whose follower's phase never reaches
+-90 degrees (it turns back at -62 degrees near 400 MHz), so every tracking is now kept as its
+measured table.
+
+Datasheet error deck with no data file
+--------------------------------------
+
+The first deck of the output error against the input looped ``op`` points and wrote them with
+``wrdata``, which writes nothing from a plot that has no scale, so the file was missing without
+an error. Fix: the deck gives the points a scale, and ``scripts/datasheet_plots.py`` refuses a
+missing or short file either way.
 
 Offset budget with a wrong threshold slope
 ------------------------------------------

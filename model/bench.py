@@ -15,7 +15,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -25,6 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import headroom  # noqa: E402
 import measure  # noqa: E402
+import offset_budget  # noqa: E402
 
 from model import dvcc  # noqa: E402
 
@@ -33,7 +33,6 @@ SENSE_DVCC, FILTER_DVCC = "ironshunt_dvcc_sense", "ironshunt_dvcc_filter"
 TOP = os.path.join(ROOT, "ip", "ironshunt.spice")
 DRIVE = os.path.join(ROOT, "benches", "drive.spice")
 GLOBALS = re.compile(r"^\.include\s+\"?(\S*models_global\.spice)\"?", re.I | re.M)
-MISMATCH = re.compile(r"^\+\s*sw_mm_vth0_(sky130_fd_pr__\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 RESISTOR_MISMATCH = {
     "body": re.compile(r"^\+\s*sw_mm_sky130_fd_pr__res_high_po\s*=\s*([-+0-9.eE]+)", re.M),
     "head": re.compile(r"^\+\s*sw_mm_sky130_fd_pr__res_generic_po_head\s*=\s*([-+0-9.eE]+)", re.M),
@@ -65,23 +64,20 @@ def label(value):
 # cells
 
 def kit_mismatch(header):
-    """Pelgrom slope of each MOS type in V um, and the relative slopes of res_high_po, from the kit."""
+    """Pelgrom slope of each MOS type in V um (the offset budget's table, which its test holds to the
+    kit's file), and the relative slopes of res_high_po, read from the kit's file of this header."""
     match = GLOBALS.search(header)
     if not match:
         raise BenchError("the header includes no models_global.spice to read the mismatch from")
     with open(match[1]) as handle:
         text = handle.read()
-    slopes = {name: float(value) for name, value in MISMATCH.findall(text)}
     resistor = {}
     for part, pattern in RESISTOR_MISMATCH.items():
         found = pattern.search(text)
         if not found:
             raise BenchError(f"{match[1]} gives no res_high_po {part} mismatch")
         resistor[part] = float(found[1])
-    for name in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt"):
-        if f"sky130_fd_pr__{name}" not in slopes:
-            raise BenchError(f"{match[1]} gives no threshold mismatch of {name}")
-    return slopes, resistor
+    return {model: 1e-3 * slope for model, slope in offset_budget.PELGROM.items()}, resistor
 
 
 def element_model(netlist, cell, instance):
@@ -143,9 +139,9 @@ def probed_netlist(text, groups):
     """The netlist with a source between each MOS's gate net and the gates of its fingers.
 
     Each source gives its device a gate step of STEP while the global node modelsel sits at
-    the device's index, and 0 V otherwise. A DC sweep of modelsel then steps every device in
-    turn, with the unstepped circuit between any two, and each point starts from the last one:
-    a fresh operating point of the drawn sense cell needs gmin stepping and costs some 0.3 s.
+    the device's index, and 0 V otherwise. One DC sweep of modelsel then steps every device in
+    turn, with the unstepped circuit between any two to take each step against. ngspice's
+    HSPICE mode solves every sweep point afresh, so the sense deck's nodesets keep each short.
     """
     wanted = {}
     for key, group in groups.items():
@@ -196,21 +192,11 @@ def sweep(groups, name, expression):
 
 def nodesets(path):
     """.nodeset lines of every node voltage in a wrdata file of one operating point."""
-    try:
-        with open(path) as handle:
-            rows = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise BenchError(f"cannot read {path}: {error}") from None
-    if len(rows) != 2 or len(rows[0]) != len(rows[1]):
+    table = measure.read_table(path, least_rows=1)
+    if any(len(values) != 1 for values in table.values()):
         raise BenchError(f"{path} is not one row of named values")
-    lines = []
-    for name, value in zip(*rows):
-        if "#" in name or name.startswith("@") or "(" in name:
-            continue
-        try:
-            lines.append(f".nodeset v({name})={float(value):.10g}")
-        except ValueError:
-            raise BenchError(f"{path} gives {name} as {value}") from None
+    lines = [f".nodeset v({name})={values[0]:.10g}" for name, values in table.items()
+             if "#" not in name and not name.startswith("@") and "(" not in name]
     if not lines:
         raise BenchError(f"{path} holds no node voltage")
     return lines
@@ -495,26 +481,8 @@ def channel_deck(loads):
 
 # runs
 
-FAILURE = headroom.FAILURE
-
-
-def simulate(folder, name, text, timeout=1200):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
-                              timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise BenchError(f"ngspice did not finish {name}: {error}") from None
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {name}; see {name}.log")
-    if failure := FAILURE.search(log):
-        raise BenchError(f"ngspice reported a failure in {name} ({failure[0].strip()}); see {name}.log")
-    return log
+def simulate(folder, name, text):
+    return headroom.simulate(folder, text, name)
 
 
 def read_values(log, wanted, name):

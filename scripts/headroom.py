@@ -348,24 +348,25 @@ def margins(values, found, left_out):
     return rows
 
 
-def simulate(folder, text):
-    path = os.path.join(folder, "headroom.sp")
+def simulate(folder, text, name="headroom"):
+    """Runs the deck as NAME.sp in the folder, keeps NAME.log, and refuses a failed run."""
+    path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
     try:
         done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True,
                               timeout=1800)
     except (OSError, subprocess.TimeoutExpired) as error:
-        raise HeadroomError(f"ngspice did not finish: {error}") from None
+        raise HeadroomError(f"ngspice did not finish {name}.sp: {error}") from None
     log = done.stdout + done.stderr
-    with open(os.path.join(folder, "headroom.log"), "w") as handle:
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     if done.returncode != 0:
-        raise HeadroomError(f"ngspice exited with {done.returncode}; see headroom.log")
+        raise HeadroomError(f"ngspice exited with {done.returncode}; see {name}.log")
     if failure := FAILURE.search(log):
-        raise HeadroomError(f"ngspice reported a failure ({failure[0].strip()}); see headroom.log")
+        raise HeadroomError(f"ngspice reported a failure ({failure[0].strip()}); see {name}.log")
     if "transient op" in log.lower():
-        print("headroom: an operating point converged only by the transient fallback", file=sys.stderr)
+        print(f"{name}: an operating point converged only by the transient fallback", file=sys.stderr)
     return log
 
 

@@ -15,14 +15,14 @@ class BelowUnity(MeasureError):
         self.peak_db = peak_db
 
 
-def read_table(path):
+def read_table(path, least_rows=2):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
+    if len(lines) < 1 + least_rows:
         raise MeasureError(f"{path} holds no data")
     names = lines[0]
     if any(_is_number(name) for name in names):

@@ -296,3 +296,12 @@ def test_band_time_rejects_a_dead_operating_point():
     time, output = bias_outputs(1e-6, 10e-6)
     with pytest.raises(measure.MeasureError):
         measure.band_time(time, [output], [[0.0]], 1e-6, 0.05, 2e-6)
+
+
+def test_read_table_takes_one_row_only_when_asked(tmp_path):
+    single = tmp_path / "single.txt"
+    single.write_text(" vdd out\n 1.8 0.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(single)
+    table = measure.read_table(single, least_rows=1)
+    assert table["vdd"][0] == 1.8 and table["out"][0] == 0.8

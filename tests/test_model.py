@@ -12,6 +12,7 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from model import bench, dvcc, distributions, loads  # noqa: E402
 import headroom  # noqa: E402
+import measure  # noqa: E402
 
 R, R_G, C_ARRAY, C_LOAD = 10e3, 1250.0, 7.5e-12, 2e-12
 
@@ -273,6 +274,9 @@ def test_nodesets_from_one_operating_point(tmp_path):
     assert bench.nodesets(str(path)) == [".nodeset v(vdd)=1.8", ".nodeset v(out)=0.8",
                                          ".nodeset v(xdut.xdvcc_pg)=1.25"]
     path.write_text(" vdd out\n 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        bench.nodesets(str(path))
+    path.write_text(" vdd out\n 1.8 0.8\n 1.8 0.8\n")
     with pytest.raises(bench.BenchError):
         bench.nodesets(str(path))
 
