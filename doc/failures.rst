@@ -550,13 +550,13 @@ tracking had been tried first and failed for the filter, whose follower's phase 
 -90 degrees (it turns back at -62 degrees near 400 MHz), so every tracking is now kept as its
 measured table.
 
-Datasheet error deck with no data file
---------------------------------------
+Datasheet error deck and wrdata without a scale
+-----------------------------------------------
 
-The first deck of the output error against the input looped ``op`` points and wrote them with
-``wrdata``, which writes nothing from a plot that has no scale, so the file was missing without
-an error. Fix: the deck gives the points a scale, and ``scripts/datasheet_plots.py`` refuses a
-missing or short file either way.
+The deck of the output error against the input collects its ``op`` points into one plot of its
+own, and ``wrdata`` writes nothing from a plot that has no scale, with no error, which was met
+while the deck was written. Fix: the deck sets the shunt voltage as that plot's scale, and
+``scripts/datasheet_plots.py`` refuses a missing or short file either way.
 
 Offset budget with a wrong threshold slope
 ------------------------------------------
