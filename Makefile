@@ -6,6 +6,7 @@ BENCHES := function gain offset ac step power noise startup loop_sense loop_filt
 ROW_BLOCKS := sense_z filter_ac
 # two simulations at once on the shared machine
 JOBS := 2
+LOCKED_CORNERS := tt ss_cold ff_hot
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all test layout layout-png typical signoff crossings offset-budget datasheet-plots distributions model-loads clean
@@ -91,14 +92,13 @@ offset-budget: $(VENV)/ready
 # the datasheet's curves, outside CI; each call of signoff sim empties its folder, so its data file
 # is copied out before the next one. An operating point that falls back to a transient one is
 # refused, and so is a run whose sense core was not the extracted one.
-DATASHEET_CORNERS := tt ss_cold ff_hot
 DATASHEET_BENCHES := ac step error
 DATASHEET := build/datasheet
 datasheet-plots: $(VENV)/ready build/layout/ironshunt_sense.gds
 	@rm -rf $(DATASHEET); mkdir -p $(DATASHEET); started=$$(date +%s); \
 	commit=$$(git rev-parse HEAD); \
 	changed=$$(git status --porcelain | cut -c4- | grep -v '^doc/datasheet_[a-z]*\.png$$'); \
-	for corner in $(DATASHEET_CORNERS); do mkdir -p $(DATASHEET)/$$corner; for bench in $(DATASHEET_BENCHES); do \
+	for corner in $(LOCKED_CORNERS); do mkdir -p $(DATASHEET)/$$corner; for bench in $(DATASHEET_BENCHES); do \
 	  echo "datasheet-plots: $$bench at $$corner"; \
 	  log=$(DATASHEET)/$$corner/$$bench.log; \
 	  run=build/signoff/datasheet.sim.datasheet_$$bench/spec/datasheet_$$bench/$$corner; \
@@ -117,7 +117,6 @@ datasheet-plots: $(VENV)/ready build/layout/ironshunt_sense.gds
 # long offset and gain distributions on the DVCC model, outside CI: the model bench and the offset
 # bench's 30 mismatch samples at each locked corner, then 100,000 model samples a corner and common mode
 DISTRIBUTIONS := build/distributions
-LOCKED_CORNERS := tt ss_cold ff_hot
 distributions: $(VENV)/ready build/layout/ironshunt_sense.gds
 	@rm -rf $(DISTRIBUTIONS); mkdir -p $(DISTRIBUTIONS); \
 	for corner in $(LOCKED_CORNERS); do mkdir -p $(DISTRIBUTIONS)/$$corner; \
@@ -133,12 +132,11 @@ distributions: $(VENV)/ready build/layout/ironshunt_sense.gds
 	python3 -m model.distributions $(DISTRIBUTIONS) runs/distributions.md doc
 
 # the channel's ac at 0, 2 and 4 pF on OUT against the model's cutoff, outside CI
+LOADS_RUN := build/signoff/model_loads.sim.model_loads/spec/model_loads
 model-loads: $(VENV)/ready build/layout/ironshunt_sense.gds
-	@{ echo "# The model's cutoff against the channel's f3db at 0, 2 and 4 pF on OUT"; echo; \
-	  echo "Written by \`make model-loads\` from \`signoff sim runs/model_loads.toml model_loads\` on commit $$(git rev-parse --short=12 HEAD)$$([ -n "$$(git status --porcelain | grep -v runs/model_loads.md)" ] && echo ' with local changes'), $$(date -u +%Y-%m-%d); the model from its block benches and the channel on transistors, both with the extracted sense core and the bias and filter schematics."; \
-	  echo; echo "| Corner | OUT load (pF) | Model cutoff (MHz) | Channel f3db (MHz) | Difference (%) |"; echo "|---|---|---|---|---|"; } > build/model_loads.md; \
-	status=0; for corner in $(LOCKED_CORNERS); do \
-	  signoff sim runs/model_loads.toml model_loads --corner $$corner -j $(JOBS) > build/model_loads_$$corner.log 2>&1 || status=1; \
-	  python3 -m model.loads build/signoff/model_loads.sim.model_loads/spec/model_loads/$$corner/command.log $$corner \
-	    >> build/model_loads.md || { cat build/model_loads_$$corner.log; status=1; }; \
-	done; cp build/model_loads.md runs/model_loads.md; cat runs/model_loads.md; exit $$status
+	@mkdir -p build/model_loads; for corner in $(LOCKED_CORNERS); do \
+	  signoff sim runs/model_loads.toml model_loads --corner $$corner -j $(JOBS) > build/model_loads/$$corner.log 2>&1 \
+	    || { cat build/model_loads/$$corner.log; exit 1; }; \
+	  cp $(LOADS_RUN)/$$corner/command.log build/model_loads/$$corner.command.log || exit 1; \
+	done; \
+	python3 -m model.loads runs/model_loads.md $(foreach corner,$(LOCKED_CORNERS),$(corner)=build/model_loads/$(corner).command.log)

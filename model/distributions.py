@@ -112,13 +112,15 @@ def read_samples(path):
     return {common: (np.array(offsets), np.array(gains)) for common, (offsets, gains) in found.items()}
 
 
-def commit():
+def commit(ignore=()):
+    """The commit, and whether the tree holds changes other than the files named to ignore."""
     try:
         head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True).stdout
+        status = subprocess.run(["git", "status", "--porcelain"], capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError) as error:
         raise DistributionError(f"git cannot name the commit: {error}") from None
-    return head, bool(dirty.strip())
+    changed = [line[3:] for line in status.splitlines() if line.strip() and line[3:] not in ignore]
+    return head, bool(changed)
 
 
 def line(where, kind, found, unit, scale):

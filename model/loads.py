@@ -2,6 +2,9 @@
 
 import re
 import sys
+import time
+
+from model import distributions
 
 LINE = re.compile(r"^(cutoff|f3db|cutoff_error)(?:_(\d+(?:\.\d+)?)pf)?_(mhz|pct) = ([-+0-9.eE]+)$")
 
@@ -30,12 +33,30 @@ def rows(text, corner, default_pf=2.0):
     return out
 
 
+def main(argv):
+    """python3 -m model.loads REPORT CORNER=COMMAND_LOG ..."""
+    if len(argv) < 3 or not all("=" in item for item in argv[2:]):
+        raise SystemExit("usage: python3 -m model.loads REPORT CORNER=COMMAND_LOG ...")
+    head, dirty = distributions.commit(ignore=(argv[1],))
+    out = ["# The model's cutoff against the channel's f3db at 0, 2 and 4 pF on OUT", "",
+           f"Written by `make model-loads` from `signoff sim runs/model_loads.toml model_loads` on commit "
+           f"{head[:12]}{' with local changes' if dirty else ''}, {time.strftime('%Y-%m-%d', time.gmtime())}; "
+           "the model from its block benches and the channel on transistors, both with the extracted sense "
+           "core and the bias and filter schematics.", "",
+           "| Corner | OUT load (pF) | Model cutoff (MHz) | Channel f3db (MHz) | Difference (%) |",
+           "|---|---|---|---|---|"]
+    for item in argv[2:]:
+        corner, path = item.split("=", 1)
+        with open(path) as handle:
+            out += rows(handle.read(), corner)
+    with open(argv[1], "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    print("\n".join(out))
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m model.loads LOG CORNER")
     try:
-        with open(sys.argv[1]) as handle:
-            print("\n".join(rows(handle.read(), sys.argv[2])))
-    except (OSError, ValueError) as error:
+        main(sys.argv)
+    except (OSError, ValueError, distributions.DistributionError) as error:
         print(f"loads: {error}", file=sys.stderr)
         sys.exit(1)
