@@ -7,11 +7,23 @@ xmbp pb IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 
 xmpb pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos bias reference
 xmpt vbt pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmtb vbt vbt VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail cascode bias
-xmbc pc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
-xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica at full-scale density
-xmca pcs pc VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.55 l=4.55 ad=0.4495 as=0.4495 pd=3.68 ps=3.68 $ triode, sets mp vsd, about even with mpc at ss_cold for r_z
 xmpn vbnc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA
 xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ x and z n cascode bias
+
+* x and z+ pmos cascode bias. The z+ stack shares VDD - V(OUT) between mp and its cascode, 0.52 V
+* at 1.62 V, and mp needs more of it when hot to keep f_c flat at full scale. r_c and r_v divide
+* the supply, so mp gets a sixth of VDD (0.27 V at 1.62 V) plus five sixths of the gate-source gap
+* between the regular-vt xmb0 and the lvt xmbc, which r_g turns into the current that xmcb needs.
+* Both terms are ratios or a threshold gap, so they hold over process and temperature.
+xmbc pc IBIAS pcg VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ denser than xmb0, so that the gap does not grow when hot
+xrg pcg VSS VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_g, one unit, about 1.5 uA
+xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica
+xrc VDD pcs VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_c, one unit
+xrv0 pcs pv1 VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_v, five units
+xrv1 pv1 pv2 VSS sky130_fd_pr__res_high_po_0p35 l=42.86
+xrv2 pv2 pv3 VSS sky130_fd_pr__res_high_po_0p35 l=42.86
+xrv3 pv3 pv4 VSS sky130_fd_pr__res_high_po_0p35 l=42.86
+xrv4 pv4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=42.86
 
 * load cascode bias, tracks the mirror vsg
 xmbl vbpc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA

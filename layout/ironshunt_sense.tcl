@@ -49,7 +49,7 @@ proc via3_at {x y} {
 # kinds: mos (gate strip below, diffusion columns at l + 0.29 apart), res, mim
 set generator {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt
   p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt
-  r sky130_fd_pr__res_high_po_5p73 c sky130_fd_pr__cap_mim_m3_1}
+  r sky130_fd_pr__res_high_po_5p73 rn sky130_fd_pr__res_high_po_0p35 c sky130_fd_pr__cap_mim_m3_1}
 
 proc unit {key type w l {nf 1}} {
   global top generator unit_of
@@ -59,7 +59,7 @@ proc unit {key type w l {nf 1}} {
   box values 0 0 0 0
   set device [dict get $generator $type]
   set p [sky130::${device}_defaults]
-  if {$type eq "r"} {
+  if {$type in {r rn}} {
     dict set p l $l
     dict set p guard 0
   } elseif {$type eq "c"} {
@@ -124,9 +124,9 @@ foreach spec {
   {load pl 20 3.6 2} {load_dummy pl 20 3.6 1} {load_casc pl 20 1 4} {load_casc_dummy pl 20 1 1}
   {mp pl 44 4.55 2} {mp_dummy pl 44 4.55 1} {mpc pl 40 4 2} {mpc_dummy pl 40 4 1}
   {lb pl 20 2 4} {la pl 14 5 1} {cc pl 25 5 5} {p8 pl 8 4 1} {p4 pl 4 4 1} {cb pl 20 4 1}
-  {ca pl 1.55 4.55 1} {cp pl 32 1 1} {pr1 pl 24 4.55 1}
+  {cp pl 32 1 1} {pr1 pl 24 4.55 1}
   {bleed p 21 15 1} {bleed_low p 18 15 1} {bbd p 9 15 1}
-  {res r 5.73 42.86} {mim c 30 30}
+  {bcl nl 7 8 1} {res r 5.73 42.86} {res_narrow rn 0.35 42.86} {mim c 30 30}
 } {
   unit {*}$spec
 }
@@ -141,18 +141,21 @@ set x [segment res 0 0 1.0 {
   {res VSS {VSS VSS}} {res - {r1 OUT}} {res - {XS REF}} {res - {r1 r2}}
   {res - {r3 r2}} {res - {XS REF}} {res - {r3 REF}} {res VSS {VSS VSS}}
   {res - {pgz0 pg}} {res - {pgz0 pgc}}
+  {res_narrow VSS {VSS VSS}} {res_narrow - {pcs pv1}} {res_narrow - {pv2 pv1}} {res_narrow - {pcg VSS}}
+  {res_narrow - {pcs VDD}} {res_narrow - {pv2 pv3}} {res_narrow - {pv4 pv3}} {res_narrow - {pv4 VSS}}
+  {res_narrow VSS {VSS VSS}}
 }]
 segment mim 0 [expr {$x + 14}] 4.0 $mims
 
 # bias row: regular vt, then lvt
 set x [segment nmos 1 0 1.0 {
   {b0 IBIAS {VSS b0 VSS b0 VSS b0}} {b0 IBIAS {VSS b0 VSS b0 VSS b0}} {b0 IBIAS {VSS b0 VSS b0 VSS b0}}
-  {b0c vbnc {b0 IBIAS}} {mirror12 IBIAS {VSS pb}} {mirror12 IBIAS {VSS pc}}
+  {b0c vbnc {b0 IBIAS}} {mirror12 IBIAS {VSS pb}}
   {mirror12 IBIAS {VSS vbpc}} {mirror12 IBIAS {VSS vbb}} {mirror6 IBIAS {VSS sd}}
   {mirror6 IBIAS {VSS in}} {mirror6 IBIAS {VSS vbp}} {nb vbnc {VSS vbnc}}
 }]
 segment nmos 1 [expr {$x + 1.0}] 1.0 {
-  {tb vbt {VSS vbt}} {small_casc vbnc {sd d}} {small_casc vbnc {in ng}} {cn vbn {ng pg}}
+  {tb vbt {VSS vbt}} {bcl IBIAS {pcg pc}} {small_casc vbnc {sd d}} {small_casc vbnc {in ng}} {cn vbn {ng pg}}
   {cn vbn {nr1 vbn}} {nr1 nr1 {VSS nr1}}
 }
 
@@ -197,7 +200,7 @@ segment pair_x 7 $quad_x 0.5 [list $xd $xr $xf $xf $xr $xd]
 # pmos bias, with the other half of the mim array inside the n-well
 set x [segment pmos 8 0 1.0 {
   {p8 pb {VDD pb}} {p8 pb {VDD vbt}} {p8 pb {VDD vbnc}} {p4 pb {VDD vcy}} {p4 pb {VDD vcx}}
-  {p4 pb {VDD vbn}} {cb pc {pcs pc}} {ca pc {VDD pcs}} {cp vbp {pg ng}} {pr1 pr1 {VDD pr1}}
+  {p4 pb {VDD vbn}} {cb pc {pcs pc}} {cp vbp {pg ng}} {pr1 pr1 {VDD pr1}}
   {cp vbp {pr1 vbp}} {bbd vbb {VDD vbb}}
 }]
 segment mim 8 [expr {$x + 20}] 4.0 $mims
@@ -244,7 +247,7 @@ foreach item $placed {
   lassign $item row group key ox gate nets
   lassign $unit_of($key) type w l nf bb
   set rows [expr {max($rows, $row + 1)}]
-  if {$type eq "r"} {
+  if {$type in {r rn}} {
     lappend terms [list $row up $ox [expr {$l / 2.0 + 1.0}] [lindex $nets 0] plain]
     lappend terms [list $row down $ox [expr {-$l / 2.0 - 1.0}] [lindex $nets 1] plain]
   } elseif {$type eq "c"} {

@@ -23,7 +23,6 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|simulation\(s\) aborted|timest
 # devices meant for triode or off, left out of the margin
 EXEMPT = {
     ("ironshunt_dvcc_sense", "xmla"): "triode on purpose, it sets the source-drain voltage of the mirror",
-    ("ironshunt_dvcc_sense", "xmca"): "triode on purpose, it sets the source-drain voltage of the x and z+ pmos",
     ("ironshunt_dvcc_sense", "xmcc"): "gate capacitor behind the lead resistor on pg, drain and source on VDD",
 }
 
