@@ -87,11 +87,12 @@ Electrical characteristics
 
 Minimum, typical and maximum are over the three locked corners: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -20 C, res and cap high) and ff_hot (ff, 1.98 V, 105 C, res and cap low); typical is tt.
-They come from ``make signoff`` (``signoff run signoff/ironshunt.toml``) on commit efc5236, on the
-extracted sense core with the bias and filter schematics, 30 fixed-seed mismatch samples where a
-row asks for them. The column of crossings gives the range over the seven crossings that the
-locked corners leave out, from ``runs/crossings.md`` (``make crossings`` on commit 15be3b2, same
-cells and same extracted core); a figure outside the specification there is marked.
+They come from ``make signoff`` (``signoff run signoff/ironshunt.toml``) on the commit that the
+README's table of results names, on the extracted sense core with the bias and filter schematics,
+30 fixed-seed mismatch samples where a row asks for them. The column of crossings gives the range
+of each row's worst figure over the seven crossings that the locked corners leave out, from
+``runs/crossings.md`` (``make crossings`` on commit 443fcc9, same cells and same extracted core); a
+figure outside the specification there is marked.
 
 .. list-table::
    :header-rows: 1
@@ -107,68 +108,76 @@ cells and same extracted core); a figure outside the specification there is mark
      - Crossings
    * - DC gain
      - 3.75 and 33.75 mV, common mode 0.8 and 1.1 V
-     - 7.964
+     - 7.963
      - 7.969
      - 7.971
      - V/V
      - 7.84 to 8.16
-     - 7.915 to 7.972
+     - 7.928 to 7.971
    * - DC gain with mismatch
      - mean -/+ 3 sigma, 30 samples
-     - 7.860
-     - 7.889 to 8.055
-     - 8.073
+     - 7.872
+     - 7.901 to 8.018
+     - 8.030
      - V/V
      - 7.84 to 8.16
-     - 7.851 to 7.898 (low end)
+     - 7.882 to 7.910 (low end)
    * - Input offset, no trim
      - abs(mean) + 3 sigma, 30 samples, worst common mode
-     - 1.615
-     - 1.651
-     - 1.809
+     - 2.116
+     - 2.160
+     - 2.289
      - mV
-     - at most 2.0
-     - 1.566 to 1.872
+     - at most 2.0 (missed)
+     - 2.033 to 2.367 (missed)
    * - -3 dB bandwidth
-     - 2 pF on OUT
-     - 1.331
-     - 1.539
-     - 1.724
+     - 2 pF on OUT, 18.75 mV input
+     - 1.328
+     - 1.535
+     - 1.715
      - MHz
      - 1.19 to 1.99
-     - 1.200 to 2.001 (2.001 misses, ss, -20 C, 1.62 V, res and cap low)
+     - 1.196 to 1.998 (1.998 misses, ss, -20 C, 1.62 V, res and cap low)
+   * - -3 dB bandwidth over the input range
+     - 2 pF on OUT, 0, 18.75 and 37.5 mV input
+     - 1.297
+     - 1.514 to 1.544
+     - 1.731
+     - MHz
+     - 1.19 to 1.99
+     - 1.192 to 1.998 (1.998 and 1.9903 miss at 18.75 and 37.5 mV, ss, -20 C, 1.62 V, res and cap low)
    * - DC CMRR
      - 0.8 to 1.1 V, every mismatch sample
-     - 65.9
+     - 66.0
      -
-     - 68.3
+     - 68.2
      - dB
      - at least 60
-     - 61.5 to 67.7
+     - 61.8 to 67.7
    * - Settling to 1%
      - 37.5 mV step, up and down
-     - 0.440
+     - 0.435
      - 0.524
      - 0.601
      - us
      - at most 1.0
-     - 0.406 to 0.664
+     - 0.407 to 0.662
    * - Overshoot
      - 3.75 and 37.5 mV steps
      - 0
      -
-     - 0.385
+     - 0.413
      - %
      - at most 1
-     - 0.025 to 0.347
+     - 0.034 to 0.387
    * - Supply power
      - zero and full-scale input, tt only
-     - 1.055
-     - 1.158
+     - 1.066
+     - 1.169
      -
      - mW
      - at most 1.5
-     - 1.031 to 1.413
+     - 1.038 to 1.421
    * - Input noise
      - .noise, 1 kHz to 1.59 MHz, an estimate
      - 21.7
@@ -176,44 +185,44 @@ cells and same extracted core); a figure outside the specification there is mark
      - 27.6
      - uV rms
      - at most 60 (stretch)
-     - 19.1 to 31.3
+     - 19.0 to 31.3
    * - Tracking error
      - input staircase with a common-mode step, input-referred
      -
-     - 0.168
-     - 0.183
+     - 0.170
+     - 0.188
      - mV
      - at most 2.75
-     - 0.144 to 0.392
+     - 0.146 to 0.305
    * - Start-up
      - 1 us and 1 ms supply ramps, 30 mV input, to 3 mV of the settled value
-     - 6.68
-     - 8.23
-     - 10.91
+     - 6.81
+     - 8.36
+     - 11.03
      - us
      - at most 20
-     - 7.32 to 8.74
+     - 7.17 to 8.90
    * - Sense X loop margin
      - zero and full-scale input
-     - 62.9
+     - 62.5
      -
-     - 67.5
+     - 68.0
      - deg
      - at least 60
-     - 63.7 to 68.5
+     - 63.6 to 68.4
    * - Sense X loop crossing
      - zero and full-scale input
-     - 1.957
-     - 2.301
-     - 3.438
+     - 1.946
+     - 2.302
+     - 3.478
      - MHz
      - at least 8 (missed)
-     - 1.822 to 2.919 (missed)
+     - 1.821 to 2.917 (missed)
    * - Filter X loop margin
      - zero and full-scale output
      - 63.2
      -
-     - 87.4
+     - 87.3
      - deg
      - at least 60
      - 65.0 to 73.3
@@ -224,36 +233,38 @@ cells and same extracted core); a figure outside the specification there is mark
      - 27.6
      - MHz
      - at least 15
-     - 17.5 to 27.4
+     - 18.4 to 27.4
    * - Saturation headroom
      - every DVCC device meant to saturate
-     - 52.2
+     - 52.6
      - 67.8
      -
      - mV
      - at least 50
-     - -115.8 to 61.1 (missed at four, the Z+ cascode at 1.62 V and 105 C)
+     - -11.2 to 61.1 (missed at four: the Y1 cascode bias source at 1.62 V and 105 C, the Y1 cascode at -20 C with res low, a mirror cascode at 1.98 V, 105 C)
    * - Z+ output resistance
      - OUT = 1.1 V, full scale
-     - 11.26
-     - 23.65
-     - 30.27
+     - 10.96
+     - 21.74
+     - 21.83
      - MOhm
      - at least 10
-     - 0.51 to 43.8 (missed at four)
+     - 0.98 to 35.6 (missed at the four 1.62 V crossings)
    * - Model against transistors
      - DC gain, both common modes, from the model
-     - 0.003
-     - 0.010
-     - 0.010
+     - 0.001
+     - 0.012
+     - 0.012
      - %
      - at most 0.3
      - not run
 
 Offset, gain with mismatch, CMRR, noise and power are also given by the model and its long
-distributions below. The rows that are missed (the sense loop's crossing everywhere, and the
-bandwidth, headroom and Z+ resistance at some crossings) stand in the project's list of open
-items with their figures and reasons.
+distributions below. The rows that are missed (the sense loop's crossing everywhere, the offset
+with the default seeds, and the bandwidth, headroom and Z+ resistance at some crossings) stand in
+the project's list of open items with their figures and reasons. The offset row reads 1.62 to
+2.44 mV at ff_hot over five sets of seeds, so its figure moves by about 0.4 mV from one draw of
+30 samples to the next.
 
 Curves
 ------
@@ -262,7 +273,7 @@ Curves
    :width: 560
 
 Gain and phase from the shunt to OUT - REF at the three corners, 2 pF on OUT, 18.75 mV input,
-0.8 V common mode (``make datasheet-plots`` on commit 6a20b75, extracted sense core, bias and
+0.8 V common mode (``make datasheet-plots`` on commit 443fcc9, extracted sense core, bias and
 filter schematic).
 
 .. image:: datasheet_step.png
@@ -281,12 +292,12 @@ The two common modes differ by about 0.13 mV, the channel's CMRR.
 
 Input offset at ff_hot and 1.1 V common mode, the worst place on the model: 100,000 model
 samples beside the channel's 30 fixed-seed mismatch samples (``make distributions`` on commit
-adf38d3).
+443fcc9).
 
 .. image:: ironshunt_sense_layout.png
    :width: 360
 
-The drawn sense core, 207.99 by 676.0 um (``make layout-png``).
+The drawn sense core, 203.83 by 682.4 um (``make layout-png``).
 
 The DVCC model
 --------------
@@ -318,7 +329,7 @@ res_high_po sigma. The bias cell's own mismatch is left out, and so are the kit'
 geometric factors on each device's threshold shift (within about 3%). The same command simulates the
 channel's DC gain and ac at that corner.
 
-The parameters below come from ``make distributions`` on commit adf38d3, which runs
+The parameters below come from ``make distributions`` on commit 443fcc9, which runs
 ``signoff sim signoff/ironshunt.toml model`` at each corner (extracted sense core, bias and filter
 schematic) and keeps its ``model_parameters.json``. The sense figures are at 0.8 V common mode
 where a common mode applies.
@@ -340,28 +351,28 @@ where a common mode applies.
    * - Sense beta, 3 to 27 uA
      - 
      - 1.00003
-     - 1.00005
-     - 1.00002
+     - 1.00004
+     - 1.00004
    * - Sense R_X at 0 / 3 / 27 uA
      - Ohm
-     - 1.45 / 1.49 / 1.20
-     - 2.18 / 2.14 / 1.51
-     - 3.10 / 3.02 / 1.61
+     - 1.45 / 1.50 / 1.21
+     - 2.17 / 2.13 / 1.51
+     - 3.11 / 3.03 / 1.62
    * - Sense R_Z at OUT - REF of 0 / 0.15 / 0.3 V
      - MOhm
-     - 43.3 / 45.5 / 23.4
-     - 50.8 / 39.7 / 11.0
-     - 30.5 / 44.5 / 29.9
+     - 42.6 / 42.9 / 21.6
+     - 51.7 / 41.6 / 10.6
+     - 29.1 / 35.9 / 20.0
    * - Sense C_Z at OUT / C_Y at Y1
      - fF
-     - 357 / 2930
-     - 367 / 3031
-     - 351 / 2900
+     - 359 / 2929
+     - 369 / 3031
+     - 352 / 2898
    * - Sense tracking -3 dB
      - MHz
-     - 5.33
+     - 5.35
      - 7.07
-     - 4.07
+     - 4.06
    * - Sense offset sigma, 1.1 V
      - mV
      - 0.465
@@ -371,7 +382,7 @@ where a common mode applies.
      - nV/rtHz / kHz
      - 16.42 / 2.3
      - 15.18 / 2.3
-     - 18.42 / 2.4
+     - 18.41 / 2.4
    * - Filter alpha / beta at zero X current
      - 
      - 0.99806 / 0.99857
@@ -414,19 +425,19 @@ where a common mode applies.
      - 5.011
    * - Model DC gain, 0.8 / 1.1 V
      - V/V
-     - 7.9698 / 7.9722
-     - 7.9666 / 7.9638
-     - 7.9635 / 7.9668
+     - 7.9697 / 7.9721
+     - 7.9665 / 7.9638
+     - 7.9631 / 7.9663
    * - Channel DC gain, 0.8 / 1.1 V
      - V/V
-     - 7.9691 / 7.9714
-     - 7.9663 / 7.9638
-     - 7.9640 / 7.9672
+     - 7.9688 / 7.9711
+     - 7.9666 / 7.9641
+     - 7.9630 / 7.9662
    * - Model cutoff / channel f3db, 2 pF
      - MHz
-     - 1.5393 / 1.5391
-     - 1.3219 / 1.3310
-     - 1.7418 / 1.7243
+     - 1.5348 / 1.5346
+     - 1.3195 / 1.3283
+     - 1.7322 / 1.7153
    * - Model offset, mean / sigma at 1.1 V
      - mV
      - 0.111 / 0.561
@@ -439,22 +450,25 @@ where a common mode applies.
      - 26.5
    * - Model gain sigma
      - %
-     - 0.349
-     - 0.452
-     - 0.265
+     - 0.347
+     - 0.454
+     - 0.258
 
 The model's gain is held to 7.84 to 8.16 V/V at every corner (project row
-``model_gain_range``, 7.964 to 7.970) and its cutoff to 5% of the channel's f3db (row
-``model_cutoff``, 0.014 to 1.015%); the locked row ``model_gain`` holds its gain to 0.3% of the
-transistors' (0.003 to 0.010%). At 0, 2 and 4 pF on OUT the cutoff stays within 1.04% of the
-channel's f3db at every corner (``make model-loads``, ``runs/model_loads.md``, commit 51f3461).
+``model_gain_range``, 7.963 to 7.970) and its cutoff to 5% of the channel's f3db (row
+``model_cutoff``, 0.011 to 0.986%); the locked row ``model_gain`` holds its gain to 0.3% of the
+transistors' (0.001 to 0.012%). At 0, 2 and 4 pF on OUT the cutoff stayed within 1.04% of the
+channel's f3db at every corner on commit 51f3461 (``make model-loads``, ``runs/model_loads.md``,
+not rerun since).
 
-``make distributions`` (``runs/distributions.md``, commit adf38d3) draws 100,000 channels a
+``make distributions`` (``runs/distributions.md``, commit 443fcc9) draws 100,000 channels a
 corner and common mode from the model's sensitivities and sets them beside the channel's 30
-fixed-seed mismatch samples of the same corner. The model's offset reaches 1.69 to 1.83 mV
-(|mean| + 3 sigma), 0.02 to 0.23 mV above the 30 samples, with 0.025 to 0.064% of its samples
-outside +/-2.0 mV; its gain sigma lies within 2% of the samples', and 0 to 0.03% of its samples
-fall outside 7.84 to 8.16 V/V. The model's noise is 20.9 to 26.5 uV, against 21.7 to 27.6 uV
+fixed-seed mismatch samples of the same corner. The model's offset reaches 1.68 to 1.83 mV
+(|mean| + 3 sigma), 0.19 to 0.58 mV below the 30 samples, with 0.032 to 0.049% of its samples
+outside +/-2.0 mV; its gain sigma is 1.39 to 1.50 times the samples', and 0 to 0.024% of its
+samples fall outside 7.84 to 8.16 V/V. With the earlier draw of the same 30 seeds, on the
+circuit before the present Z+ cascode bias, the model's offset lay 0.02 to 0.23 mV above the
+samples, so 30 samples do not settle which of the two is nearer. The model's noise is 20.9 to 26.5 uV, against 21.7 to 27.6 uV
 from the channel's .noise.
 
 Changes from the split-supply original

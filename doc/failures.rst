@@ -280,7 +280,8 @@ the cascodes widens when hot, with the triode device re-centred, which gives 54.
 For the Z+ stack at 1.62 V and 105 C, a longer triode device in the cascode replica lifted
 xmpzc to between -17 and +29 mV at ff, 105 C, 1.62 V but dropped R_Z at ss_cold to 5.9 MOhm, a
 regular-vt replica put xmpzc at -88 mV, and 500/5 cascodes cost 3 to 4 degrees of the X loop.
-None was kept, and the Z+ stack stays out of saturation at the hot 1.62 V crossings.
+None was kept. The Z+ stack was later brought into saturation there by another cascode bias
+(section Z+ cascode out of saturation at full scale, below).
 
 Filter stacks short of headroom at 1.62 V and 105 C
 ----------------------------------------------------
@@ -580,3 +581,46 @@ net only reached 1.3 MOhm. Kept: the NMOS cascode's gate on its own drain at OUT
 the copy current within 0.9 mV of offset and drops R_Z to 0.05 to 0.19 MOhm at 0.8 V and 1.3 to
 1.5 MOhm at 1.1 V. Because that R_Z changes tenfold over the swing, the model's three-point mean
 of G_Z is 0.9 to 4.0% from the transistors under the fault, which the fault's record states.
+
+Z+ cascode out of saturation at full scale
+------------------------------------------
+
+At ss, 105 C, 1.62 V with res and cap high the channel's f3db fell from 1.200 MHz at 18.75 mV
+to 1.111 MHz at 37.5 mV (extracted sense core), under the 1.19 MHz limit. The triode device
+under the X and Z+ cascode replica loses mobility when hot, so it gave xmp and xmpz a
+source-drain voltage that grew from 0.27 V at ss_cold to 0.42 V at ff, 105 C, 1.62 V, far more
+than they need. At full scale the Z+ cascode xmpzc was then left at -21 mV (ss) and -119 mV (ff)
+of vds over vdsat at 1.62 V and 105 C, and out of saturation it coupled its gate capacitance onto
+OUT, where every capacitance adds to the integrating one. No row saw it, because the locked
+bandwidth row runs at 18.75 mV and the locked corners never join 1.62 V with 105 C. Fix: the row
+``bandwidth_levels`` holds f3db at 0, 18.75 and 37.5 mV, and the cascode gate now sits one replica
+V_SG below a divider of one res_high_po_0p35 unit over five from VDD, loaded by the current that
+the gap between the regular-vt xmb0 and an lvt xmbc drives through one more unit. xmp and xmpz
+get 0.28 to 0.30 V at 1.62 V and 0.35 to 0.36 V at 1.98 V at every corner and crossing
+(schematic), xmpzc keeps 53.7 mV or more at OUT = 1.1 V (35.5 mV at 1.12 V), and f3db at ss,
+105 C, 1.62 V reads 1.192 to 1.202 MHz over the three input levels (extracted). Three other
+biases were tried on the schematic and left out:
+
+- r_c alone on the IBIAS mirror. Its drop rose 1.57 times from ss_cold to ff, 105 C, 1.62 V, so
+  no size kept both R_Z at ss_cold over 10 MOhm and xmpzc in saturation at ff, 105 C, 1.62 V.
+- Five units of r_c over the gap, with no divider. The drop was flat (0.27 to 0.31 V), but at
+  105 C and 1.98 V f3db at full scale fell by up to 4.4%, to 1.1889 MHz at ff, 105 C, 1.98 V
+  with res and cap high on the extracted core, under 1.19 MHz. xmpz needs more room where the
+  supply gives it, which the divider adds.
+- 400/2 cascodes on a matched replica. They need 20 to 40 mV less vdsat, but f3db fell by 2 to
+  7% at the locked corners.
+
+Offset row met only by its draw
+-------------------------------
+
+The redrawn sense core extracts its devices in another order, so the fixed seeds deal every
+device of it a new draw, and the offset row read 2.289 mV at ff_hot and 0.8 V common mode
+(mean -0.29 mV, sigma 0.666 mV over 30 samples) against 1.809 mV before, and 2.16 and 2.12 mV at
+tt and ss_cold. The circuit change does not move the offset: ``make offset-budget``, which does
+not depend on the draws, gives 0.5692 mV sigma against 0.5695 mV before. Four more sets of seeds
+at ff_hot (``signoff sim signoff/ironshunt.toml offset --corner ff_hot --seed N``, N = 2 to 5,
+extracted core) read 1.83, 2.38, 1.62 and 2.44 mV on this circuit and 2.42, 2.45, 2.19 and
+2.21 mV on the previous one, with a sample sigma of 0.48 to 0.77 mV over the ten sets, above the
+budget's 0.57 mV. Cause: the channel's offset sits near 2.1 mV at ff_hot, and the earlier pass
+was a favourable draw. Not mended here: the row stands in the pending list with these figures,
+and the offset needs its own design work (the shares of the budget are in the README).
