@@ -161,10 +161,10 @@ column below names the extracted core wherever the run's own netlists of that be
 extraction, which `scripts/results_table.py` reads from the run's folder. The rows bias_startup,
 bias_startup_branch and filter_rejection do not hold the sense cell and are schematic figures.
 Kind models checks neither the corners nor the netlists. For the run below, a script outside the
-project read the head of each of its 490 run decks (process, res and cap files, temperature,
-supply) and found each at its corner, found the mismatch samples switching mismatch on with 30
-seeds of their own at each corner, and found the netlist extracted by Magic in every deck of the
-13 benches that hold the sense cell.
+project read the head of each of its 499 run decks and command headers (process, res and cap
+files, temperature, supply) and found each at its corner, found the mismatch samples switching
+mismatch on with 30 seeds of their own in each of their 15 groups, and found the netlist
+extracted by Magic in every deck of the 13 benches that hold the sense cell.
 `tests/test_netlists.py` holds every cell to kit devices, the bias and filter cells to wire
 estimates, and the drawn sense cell to no ideal element. The post scripts take their figures only
 from the data files that the same run's deck wrote, and fail where a file is missing or garbled or
@@ -176,35 +176,36 @@ script and left out, and an operating point whose bias outputs carry no current 
 that are not met, and parts not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit efc5236dc648 (2026-12-24, 9 min 2 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, and whether the DVCC model made it. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit 987c18a29cbf (2026-12-25, 8 min 21 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, and whether the DVCC model made it. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 7.84, at most 8.16 | 7.9638 | V/V | ss_cold | met on the extracted sense core, the rest on the schematic |
-| offset | at least -2, at most 2 | 1.8087 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
-| offset_stretch | at least -1, at most 1 | 1.8087 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic (stretch) |
-| bandwidth | at least 1.19, at most 1.99 | 1.331 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
-| cmrr | at least 60 | 65.902 | dB | ss_cold sample 22 | met on the extracted sense core, the rest on the schematic |
-| settling | at most 1 | 0.6012 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
-| power | at most 1.5 | 1.1583 | mW | tt | met on the extracted sense core, the rest on the schematic |
-| model_gain | at most 0.3 | 0.0103 | % | tt | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| noise | at most 60 | 27.595 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
-| function_tt | at most 2.75 | 0.1684 | mV | tt | met on the extracted sense core, the rest on the schematic |
-| function | at most 2.75 | 0.1825 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
-| startup | at most 20 | 10.91 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
-| pm_sense | at least 60 | 62.904 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
-| pm_filter | at least 60 | 63.194 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
-| model_gain_range | at least 7.84, at most 8.16 | 7.9635 | V/V | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| model_cutoff | at most 5 | 1.015 | % | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| gain_mismatch | at least 7.84, at most 8.16 | 7.8604 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
+| gain | at least 7.84, at most 8.16 | 7.963 | V/V | ff_hot | met on the extracted sense core, the rest on the schematic |
+| offset | at least -2, at most 2 | -2.2892 | mV | ff_hot vcm=0.8, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic |
+| offset_stretch | at least -1, at most 1 | -2.2892 | mV | ff_hot vcm=0.8, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic (stretch) |
+| bandwidth | at least 1.19, at most 1.99 | 1.3283 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| cmrr | at least 60 | 66.039 | dB | ss_cold sample 25 | met on the extracted sense core, the rest on the schematic |
+| settling | at most 1 | 0.6009 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| power | at most 1.5 | 1.1685 | mW | tt | met on the extracted sense core, the rest on the schematic |
+| model_gain | at most 0.3 | 0.0124 | % | tt | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| noise | at most 60 | 27.577 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
+| function_tt | at most 2.75 | 0.17 | mV | tt | met on the extracted sense core, the rest on the schematic |
+| function | at most 2.75 | 0.1881 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
+| startup | at most 20 | 11.032 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_sense | at least 60 | 62.477 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_filter | at least 60 | 63.188 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
+| model_gain_range | at least 7.84, at most 8.16 | 7.9631 | V/V | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| model_cutoff | at most 5 | 0.986 | % | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| gain_mismatch | at least 7.84, at most 8.16 | 7.8718 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
+| bandwidth_levels | at least 1.19, at most 1.99 | 1.2972 | MHz | ss_cold vs=0 | met on the extracted sense core, the rest on the schematic |
 | bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
-| overshoot | at most 1 | 0.3854 | % | ff_hot | met on the extracted sense core, the rest on the schematic |
-| sense_crossing | at least 8 | 1.9571 | MHz | ff_hot | missed on the extracted sense core, the rest on the schematic |
-| filter_crossing | at least 15 | 16.012 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
-| headroom | at least 50 | 52.21 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
+| overshoot | at most 1 | 0.4131 | % | ff_hot | met on the extracted sense core, the rest on the schematic |
+| sense_crossing | at least 8 | 1.9463 | MHz | ff_hot | missed on the extracted sense core, the rest on the schematic |
+| filter_crossing | at least 15 | 15.996 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| headroom | at least 50 | 52.55 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
 | filter_rejection | at least 10 | 14.882 | dB | ff_hot | met on the schematic |
-| z_resistance | at least 10 | 11.264 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
+| z_resistance | at least 10 | 10.961 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
 <!-- results: end -->
 
 ## Layout of the sense core
