@@ -11,10 +11,11 @@ xmpn vbnc pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.5
 xmnb vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 w=1.1 l=6 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ x and z n cascode bias
 
 * x and z+ pmos cascode bias. The z+ stack shares VDD - V(OUT) between mp and its cascode, 0.52 V
-* at 1.62 V, and mp needs more of it when hot to keep f_c flat at full scale. r_c and r_v divide
-* the supply, so mp gets a sixth of VDD (0.27 V at 1.62 V) plus five sixths of the gate-source gap
-* between the regular-vt xmb0 and the lvt xmbc, which r_g turns into the current that xmcb needs.
-* Both terms are ratios or a threshold gap, so they hold over process and temperature.
+* at 1.62 V, where an even split suits every corner; at 1.98 V mp takes part of the extra room,
+* which keeps f_c flat at full scale when hot. r_c and r_v divide the supply, so mp gets a sixth
+* of VDD (0.27 V at 1.62 V) plus five sixths of the gate-source gap between the regular-vt xmb0
+* and the lvt xmbc, which r_g turns into the current that xmcb needs. Both terms are ratios or a
+* threshold gap, so they hold over process and temperature.
 xmbc pc IBIAS pcg VSS sky130_fd_pr__nfet_01v8_lvt w=7 l=8 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ denser than xmb0, so that the gap does not grow when hot
 xrg pcg VSS VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_g, one unit, about 1.5 uA
 xmcb pc pc pcs VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ mpc replica
