@@ -9,7 +9,7 @@ JOBS := 2
 LOCKED_CORNERS := tt ss_cold ff_hot
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all test layout layout-png typical signoff crossings offset-budget datasheet-plots distributions model-loads clean
+.PHONY: all test layout layout-png typical signoff crossings offset-budget offset-seeds datasheet-plots distributions model-loads clean
 
 all: test
 
@@ -140,3 +140,30 @@ model-loads: $(VENV)/ready build/layout/ironshunt_sense.gds
 	  cp $(LOADS_RUN)/$$corner/command.log build/model_loads/$$corner.command.log || exit 1; \
 	done; \
 	python3 -m model.loads runs/model_loads.md $(foreach corner,$(LOCKED_CORNERS),$(corner)=build/model_loads/$(corner).command.log)
+
+# the offset row over several sets of fixed seeds at ff_hot, outside CI, for HEAD and any other
+# commit named in SEED_COMMITS (each in a worktree of its own). signoff sim exits non-zero on a
+# missed row, so a run is judged by its samples, which collect refuses when any is missing.
+SEED_COMMITS := HEAD
+SEED_SETS := default 1 2 3 4 5
+SEEDS := build/offset_seeds
+offset-seeds: $(VENV)/ready build/layout/ironshunt_sense.gds
+	@rm -rf $(SEEDS); mkdir -p $(SEEDS); git worktree prune; \
+	for commit in $(SEED_COMMITS); do \
+	  hash=$$(git rev-parse --verify $$commit^{commit}) || exit 1; short=$$(echo $$hash | cut -c1-12); \
+	  if [ "$$hash" = "$$(git rev-parse HEAD)" ]; then tree=$(CURDIR); \
+	    state=$$([ -z "$$(git status --porcelain | cut -c4- | grep -vx runs/offset_seeds.md)" ] && echo clean || echo "with local changes"); \
+	  else tree=$(CURDIR)/$(SEEDS)/tree_$$short; state=clean; \
+	    git worktree add --detach $$tree $$hash > /dev/null 2>&1 && $(MAKE) -s -C $$tree layout > /dev/null || exit 1; fi; \
+	  mkdir -p $(SEEDS)/$$short; echo "$$hash $$state" > $(SEEDS)/$$short/commit; \
+	  for set in $(SEED_SETS); do \
+	    echo "offset-seeds: set $$set on $$short"; \
+	    seed=$$([ $$set = default ] || echo "--seed $$set"); run=$(CURDIR)/$(SEEDS)/$$short/run_$$set; \
+	    (cd $$tree && signoff sim signoff/ironshunt.toml offset --corner ff_hot $$seed -j $(JOBS) --out $$run) \
+	      > $(SEEDS)/$$short/$$set.log 2>&1; \
+	    python3 -m model.distributions collect $$run/spec/offset ff_hot $(SEEDS)/$$short/$$set.csv \
+	      || { tail -5 $(SEEDS)/$$short/$$set.log; exit 1; }; \
+	  done; \
+	  if [ "$$tree" != "$(CURDIR)" ]; then git worktree remove --force $$tree; fi; \
+	done; \
+	python3 scripts/offset_seeds.py $(SEEDS) runs/offset_seeds.md
