@@ -263,8 +263,8 @@ Offset, gain with mismatch, CMRR, noise and power are also given by the model an
 distributions below. The rows that are missed (the sense loop's crossing everywhere, the offset
 with the default seeds, and the bandwidth, headroom and Z+ resistance at some crossings) stand in
 the project's list of open items with their figures and reasons. The offset row reads 1.62 to
-2.44 mV at ff_hot over five sets of seeds, so its figure moves by about 0.4 mV from one draw of
-30 samples to the next.
+2.44 mV at ff_hot over six sets of seeds (``runs/offset_seeds.md``), so its figure moves by up to
+0.8 mV from one draw of 30 samples to the next.
 
 Curves
 ------

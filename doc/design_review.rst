@@ -286,7 +286,7 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do
        not fit at 1.62 V and 1.1 V common mode. The product's telescopic DVCC keeps 720 um2
        lvt loads behind cascodes, and the channel gives 2.29 mV at ff_hot on the extracted
-       sense core with the default seeds and 1.62 to 2.44 mV over five sets (pending), over the
+       sense core with the default seeds and 1.62 to 2.44 mV over six sets (pending), over the
        1.8 mV budget, with 15% of the budget's variance in those loads (``make offset-budget``).
      - Row ``offset`` (30 samples at 0.8 and 1.1 V).
    * - 3

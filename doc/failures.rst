@@ -617,10 +617,10 @@ The redrawn sense core extracts its devices in another order, so the fixed seeds
 device of it a new draw, and the offset row read 2.289 mV at ff_hot and 0.8 V common mode
 (mean -0.29 mV, sigma 0.666 mV over 30 samples) against 1.809 mV before, and 2.16 and 2.12 mV at
 tt and ss_cold. The circuit change does not move the offset: ``make offset-budget``, which does
-not depend on the draws, gives 0.5692 mV sigma against 0.5695 mV before. Four more sets of seeds
-at ff_hot (``signoff sim signoff/ironshunt.toml offset --corner ff_hot --seed N``, N = 2 to 5,
-extracted core) read 1.83, 2.38, 1.62 and 2.44 mV on this circuit and 2.42, 2.45, 2.19 and
-2.21 mV on the previous one, with a sample sigma of 0.48 to 0.77 mV over the ten sets, above the
-budget's 0.57 mV. Cause: the channel's offset sits near 2.1 mV at ff_hot, and the earlier pass
+not depend on the draws, gives 0.5692 mV sigma against 0.5695 mV before. Over six sets of seeds
+at ff_hot (``make offset-seeds``, ``runs/offset_seeds.md``, extracted core) the row reads 1.62 to
+2.44 mV on this circuit and misses in four, and 1.81 to 2.45 mV on the previous one and misses
+in five, with a sample sigma of 0.48 to 0.77 mV over the twelve sets, above the budget's
+0.57 mV. Cause: the channel's offset sits near 2.1 mV at ff_hot, and the earlier pass
 was a favourable draw. Not mended here: the row stands in the pending list with these figures,
 and the offset needs its own design work (the shares of the budget are in the README).

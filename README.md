@@ -83,13 +83,14 @@ says whether its cell was extracted or schematic.
   full-scale input (row `bandwidth_levels`) the three corners span 1.297 to 1.731 MHz. The filter loop crosses at 16.0 to 27.6
   MHz with 63.2 degrees or more and stays out of it.
 - The offset row reads 2.29 mV at ff_hot and 0.8 V common mode (30 fixed-seed samples, extracted
-  sense core), over the specification's 2.0 mV, and stands in `signoff/pending`. Four more sets
-  of seeds at ff_hot read 1.62 to 2.44 mV, and the circuit before the present Z+ cascode bias read
-  1.81 to 2.45 mV over the same five sets (`doc/failures.rst`), so the offset sits near 2.1 mV on
-  both and moves by 0.4 mV from one draw to the next. `make offset-budget` (schematic, ff_hot,
+  sense core), over the specification's 2.0 mV, and stands in `signoff/pending`. Over six sets
+  of seeds at ff_hot it reads 1.62 to 2.44 mV and misses in four, and the circuit before the
+  present Z+ cascode bias read 1.81 to 2.45 mV and missed in five (`make offset-seeds` on commit
+  434b7d0, `runs/offset_seeds.md`), so the offset sits near 2.1 mV on both and moves by up to 0.8
+  mV from one draw of 30 samples to the next. `make offset-budget` (schematic, ff_hot,
   1.1 V common mode) puts 1 mV in series with each DVCC gate and weighs each shift by the kit's
   Pelgrom sigma of that device. On commit 443fcc9 it gives 0.569 mV sigma, so 3 sigma near 1.71
-  mV, while the 30-sample sets show 0.48 to 0.77 mV. Of the budget's variance, 38% comes from the
+  mV, while the 30-sample sets show 0.48 to 0.77 mV (`runs/offset_seeds.md`). Of the budget's variance, 38% comes from the
   sense pairs, 37% from the filter's 40 um2 X devices and their Z- copies, whose idle current
   rises from 4.8 uA at ss_cold to 14.5 uA at ff_hot, and 15% from the sense mirror. The DVCC
   model's bench makes the same sum on the extracted core and gives 0.570 mV at ff_hot (next
@@ -287,6 +288,7 @@ that failed stands in `signoff/pending`.
 | `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and with the faults that signoff plants (the run time of the last run is in the table above), and keeps the commit and run time beside its report for `scripts/results_table.py`. |
 | `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
 | `make offset-budget` | Writes copies of the cells with a source in series with every DVCC gate, runs `runs/offset_budget.toml` at ff_hot outside CI, and prints the offset sigma and each device's share of it. |
+| `make offset-seeds` | Runs the offset bench at ff_hot outside CI with the default seeds and five other sets (`--seed 1` to `5`), on HEAD and on each commit named in `SEED_COMMITS` (each in a worktree of its own), and writes the row's figure of every set to `runs/offset_seeds.md` with `scripts/offset_seeds.py`. |
 | `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
 | `make distributions` | Runs the model bench and the offset bench's 30 mismatch samples at tt, ss_cold and ff_hot outside CI, draws 100,000 channels a corner and common mode from the model, and writes `runs/distributions.md` with `doc/distribution_offset.png` and `doc/distribution_gain.png`. It fails when the model misses a limit, after writing the record. |
 | `make model-loads` | Runs the model bench with the channel's ac at 0, 2 and 4 pF on OUT (`runs/model_loads.toml`) at the three corners outside CI, and writes `runs/model_loads.md`. |
@@ -302,9 +304,9 @@ that failed stands in `signoff/pending`.
 | ip/ | the cells, hand-written SPICE |
 | layout/ | the Magic Tcl script that draws the sense core |
 | benches/ | the channel's testbenches, and block testbenches in benches/blocks/ |
-| scripts/ | the picture of the layout, the measurements that testbenches hand their data to (margin, crossing, settling, overshoot, staircase error, start-up), the headroom bench, the offset budget, and the writers of the table above and of `runs/crossings.md` |
-| signoff/ | the two configurations (the channel, and the drawn sense core), their locked limits and the pending list |
+| scripts/ | the picture of the layout, the measurements that testbenches hand their data to (margin, crossing, settling, overshoot, staircase error, start-up), the headroom bench, the offset budget, and the writers of the table above, of `runs/crossings.md` and of `runs/offset_seeds.md` |
+| signoff/ | the two configurations (the channel, and the drawn sense core), the locked limits of the channel and of the three cells to be drawn, and the pending list |
 | model/ | the DVCC model, its command bench, the long distributions and the table of load runs |
-| runs/ | the configurations and records of the runs made outside CI (crossings, offset budget, datasheet curves, model loads, distributions) |
+| runs/ | the configurations and records of the runs made outside CI (crossings, offset budget, datasheet curves, model loads, distributions, offset over sets of seeds) |
 | tests/ | unit tests, and the faults that signoff plants in tests/faults/ |
 | doc/ | the datasheet with its curves, the design review, the design failures and the picture of the layout |
