@@ -305,7 +305,7 @@ that failed stands in `signoff/pending`.
 | layout/ | the Magic Tcl script that draws the sense core |
 | benches/ | the channel's testbenches, and block testbenches in benches/blocks/ |
 | scripts/ | the picture of the layout, the measurements that testbenches hand their data to (margin, crossing, settling, overshoot, staircase error, start-up), the headroom bench, the offset budget, and the writers of the table above, of `runs/crossings.md` and of `runs/offset_seeds.md` |
-| signoff/ | the two configurations (the channel, and the drawn sense core), the locked limits of the channel and of the three cells to be drawn, and the pending list |
+| signoff/ | the two configurations (the channel, and the drawn sense core), the locked limits of the channel and of each cell that is or will be drawn (sense, filter, bias), and the pending list |
 | model/ | the DVCC model, its command bench, the long distributions and the table of load runs |
 | runs/ | the configurations and records of the runs made outside CI (crossings, offset budget, datasheet curves, model loads, distributions, offset over sets of seeds) |
 | tests/ | unit tests, and the faults that signoff plants in tests/faults/ |
