@@ -44,7 +44,8 @@ Pins
        50 to 72 uA over the corners and crossings)
    * - OUT
      - output
-     - V(REF) + 8 V_S, 0.8 to 1.1 V, driven by the filter DVCC's X port
+     - V(REF) + 8 V_S, 0.8 to 1.1 V, driven by the filter DVCC's X port, with a DC output
+       resistance of R
 
 Operating conditions
 --------------------
@@ -69,10 +70,11 @@ Operating conditions
      - 0 to 37.5 mV
      - INP above INN
    * - OUT load
-     - 2 pF
-     - Every bandwidth figure holds for this load. The load is part of the integrating
-       capacitance: at tt the -3 dB frequency is 1.888 MHz with no load and 1.297 MHz with
-       4 pF (``runs/model_loads.md``).
+     - 2 pF, and no DC current
+     - The DC output resistance of OUT is R, so a DC load current I moves OUT by I R, and the
+       input-referred reading by I R / 8. Every bandwidth figure holds for this load. The load
+       is part of the integrating capacitance: at tt the -3 dB frequency is 1.888 MHz with no
+       load and 1.297 MHz with 4 pF (``runs/model_loads.md``).
    * - REF source
      - 0.8 V, at most 50 Ohm
      - Gain and offset are taken between OUT and the REF pin. A 50 Ohm source lifts the pin by
