@@ -7,6 +7,7 @@ FOLDER holds, for each corner, CORNER/model_parameters.json from the model bench
 CORNER/samples.csv (common_mode_v, offset_mv, gain_vv) from the offset bench's mismatch samples.
 The model draws every DVCC device's threshold and the resistor ratio from the sigmas that the
 block benches found, and sums each draw through that device's sensitivity.
+The report ends with the table of the model's parameters at each corner that the datasheet gives.
 """
 
 import csv
@@ -128,6 +129,67 @@ def line(where, kind, found, unit, scale):
             f"{found['bound'] * scale:.4f} | {100 * found['outside']:.4f} |")
 
 
+def _field(table, *keys):
+    value = table
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise DistributionError(f"the parameters of {table.get('corner')} hold no {'.'.join(keys)}")
+        value = value[key]
+    numbers = value if isinstance(value, list) else [value]
+    if not numbers or not all(isinstance(number, (int, float)) and not math.isnan(number) for number in numbers):
+        raise DistributionError(f"the parameters of {table.get('corner')} hold no number at {'.'.join(keys)}")
+    return value
+
+
+def _joined(values, form, scale=1.0):
+    return " / ".join(format(value * scale, form) for value in values)
+
+
+def parameter_rows(table):
+    """(name, unit, figure) of one corner's model parameters, as the datasheet lists them; the sense
+    figures are at 0.8 V common mode where no common mode is named."""
+    def f(*keys):
+        return _field(table, *keys)
+    channel = {common: dvcc.channel_at(table, common) for common in COMMON_MODES}
+    return [
+        ("Sense alpha at 0.8 / 0.95 / 1.1 V", "", _joined([f("sense", "alpha", c) for c in ("0.8", "0.95", "1.1")], ".5f")),
+        ("Sense beta, 3 to 27 uA", "", format(f("sense", "beta", "0.8"), ".5f")),
+        ("Sense R_X at 0 / 3 / 27 uA", "Ohm", _joined(f("measured", "sense", "r_x_ohm", "0.8"), ".2f")),
+        ("Sense R_Z at OUT - REF of 0 / 0.15 / 0.3 V", "MOhm", _joined(f("measured", "sense", "r_z_ohm", "0.8"), ".1f", 1e-6)),
+        ("Sense C_Z at OUT / C_Y at Y1", "fF", _joined([f("sense", "c_z"), f("sense", "c_y")], ".0f", 1e15)),
+        ("Sense tracking -3 dB", "MHz", format(channel[0.8].sense.tracking_bandwidth() / 1e6, ".2f")),
+        ("Sense offset sigma, 1.1 V", "mV", format(1e3 * f("sense", "offset_sigma", "1.1"), ".3f")),
+        ("Sense noise, white / flicker corner", "nV/rtHz / kHz",
+         f"{1e9 * f('sense', 'noise_white'):.2f} / {1e-3 * f('sense', 'noise_corner'):.1f}"),
+        ("Filter alpha / beta at zero X current", "", _joined([f("filter", "alpha"), f("filter", "beta")], ".5f")),
+        ("Filter R_X at 0 / 3 / 27 uA", "Ohm", _joined(f("measured", "filter", "r_x_ohm"), ".0f")),
+        ("Filter R_Z at CF of 0.8 / 1.1 V", "MOhm", _joined(f("measured", "filter", "r_z_ohm"), ".2f", 1e-6)),
+        ("Filter Z- current at zero input / sigma", "nA",
+         f"{1e9 * f('filter', 'z_offset'):.1f} / {1e9 * f('filter', 'offset_sigma'):.0f}"),
+        ("Filter C_Z at CF (with the X node) / C_Y", "fF", _joined([f("filter", "c_z"), f("filter", "c_y")], ".0f", 1e15)),
+        ("Filter Z- noise, white / flicker corner", "pA/rtHz / kHz",
+         f"{1e12 * f('filter', 'noise_white'):.2f} / {1e-3 * f('filter', 'noise_corner'):.1f}"),
+        ("R / R_G", "Ohm", f"{f('passives', 'r'):.1f} / {f('passives', 'r_g'):.2f}"),
+        ("MIM array", "pF", format(1e12 * f("passives", "c_array"), ".3f")),
+        ("Model DC gain, 0.8 / 1.1 V", "V/V", _joined([dvcc.dc_gain(channel[c]) for c in COMMON_MODES], ".4f")),
+        ("Channel DC gain, 0.8 / 1.1 V", "V/V", _joined([f("channel", "gain", f"{c:g}") for c in COMMON_MODES], ".4f")),
+        ("Model cutoff / channel f3db, 2 pF", "MHz",
+         _joined([dvcc.cutoff(channel[0.8]), f("channel", "f3db_hz", "2e-12")], ".4f", 1e-6)),
+        ("Model offset, mean / sigma at 1.1 V", "mV", _joined(dvcc.offset(channel[1.1]), ".3f", 1e3)),
+        ("Model input noise, 1 kHz to 1.59 MHz", "uV", format(1e6 * dvcc.input_noise(channel[0.8]), ".1f")),
+        ("Model gain sigma", "%", format(100 * channel[1.1].gain_sigma, ".3f")),
+    ]
+
+
+def parameter_table(tables):
+    """The markdown table of the model's parameters at each corner of CORNERS."""
+    rows = {corner: parameter_rows(tables[corner]) for corner in CORNERS}
+    out = ["| Parameter | Unit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for index, (name, unit, _) in enumerate(rows[CORNERS[0]]):
+        out.append(f"| {name} | {unit} | " + " | ".join(rows[corner][index][2] for corner in CORNERS) + " |")
+    return out
+
+
 def collect(folder, corner, path):
     """The offset bench's mismatch samples at one corner, from each sample's run log."""
     rows = []
@@ -165,11 +227,12 @@ def main(argv):
     started = time.time()
     head, dirty = commit()
     rows, worst = [], {"offset": None, "gain": None}
-    failures = []
+    failures, tables = [], {}
     for corner in CORNERS:
         table = dvcc.read_parameters(os.path.join(folder, corner, "model_parameters.json"))
         if table.get("corner") != corner:
             raise DistributionError(f"{folder}/{corner} holds parameters of {table.get('corner')}")
+        tables[corner] = table
         measured = read_samples(os.path.join(folder, corner, "samples.csv"))
         for common in COMMON_MODES:
             if round(common, 3) not in measured:
@@ -234,6 +297,10 @@ def main(argv):
         datasheet_plots.histogram(path, values, chip, limits, f"{kind}, {where}, the worst place on the model",
                                   label=label, note=note)
         out.append(f"`{os.path.relpath(path)}` shows the {kind} at {where}, the worst place on the model.")
+    out += ["", "## The model's parameters", "",
+            "From the same `model_parameters.json` of each corner. The sense figures are at 0.8 V common mode "
+            "where no common mode is named; the channel's DC gain and f3db are the transistor channel's, "
+            "simulated by the model bench beside the block benches.", ""] + parameter_table(tables)
     with open(report, "w") as handle:
         handle.write("\n".join(out) + "\n")
     print("\n".join(out))

@@ -347,6 +347,46 @@ def test_summary_counts_the_share_outside():
     assert found["bound"] == pytest.approx(3 * np.std([-3.0, -1.0, 0.0, 1.0, 3.0], ddof=1))
 
 
+def measured_table(corner):
+    table = parameter_table()
+    table["corner"] = corner
+    table["measured"] = {
+        "sense": {"r_x_ohm": {"0.8": [1.5, 1.5, 1.2]}, "r_z_ohm": {"0.8": [4e7, 4e7, 2e7]}},
+        "filter": {"r_x_ohm": [1200.0, 1500.0, 2100.0], "r_z_ohm": [5.5e6, 4e6]},
+    }
+    table["channel"] = {"gain": {"0.8": 7.97, "1.1": 7.971}, "f3db_hz": {"2e-12": 1.5e6}}
+    return table
+
+
+def test_the_parameter_table_reads_each_corner(tmp_path):
+    tables = {corner: dvcc.read_parameters(write(tmp_path, measured_table(corner), f"{corner}.json"))
+              for corner in distributions.CORNERS}
+    tables["ff_hot"]["passives"]["r"] = 9000.0
+    lines = distributions.parameter_table(tables)
+    assert lines[0] == "| Parameter | Unit | tt | ss_cold | ff_hot |"
+    assert "| R / R_G | Ohm | 10000.0 / 1250.00 | 10000.0 / 1250.00 | 9000.0 / 1250.00 |" in lines
+    assert "| Filter R_Z at CF of 0.8 / 1.1 V | MOhm | 5.50 / 4.00 | 5.50 / 4.00 | 5.50 / 4.00 |" in lines
+    assert len(lines) == 2 + len(distributions.parameter_rows(tables["tt"]))
+
+
+@pytest.mark.parametrize("path", [("channel",), ("measured", "filter", "r_z_ohm")])
+def test_the_parameter_table_wants_every_measured_figure(tmp_path, path):
+    table = measured_table("tt")
+    parent = table
+    for key in path[:-1]:
+        parent = parent[key]
+    del parent[path[-1]]
+    with pytest.raises(distributions.DistributionError):
+        distributions.parameter_rows(dvcc.read_parameters(write(tmp_path, table)))
+
+
+def test_the_parameter_table_refuses_a_figure_that_is_not_a_number(tmp_path):
+    table = measured_table("tt")
+    table["channel"]["gain"]["1.1"] = "7.97"
+    with pytest.raises(distributions.DistributionError):
+        distributions.parameter_rows(dvcc.read_parameters(write(tmp_path, table)))
+
+
 def test_samples_file_must_be_whole(tmp_path):
     path = tmp_path / "samples.csv"
     path.write_text("common_mode_v,offset_mv,gain_vv\n0.8,0.1,7.97\n1.1,x,7.96\n")
