@@ -294,7 +294,7 @@ The two common modes differ by about 0.13 mV, the channel's CMRR.
 
 Input offset at ff_hot and 1.1 V common mode, the worst place on the model: 100,000 model
 samples beside the channel's 30 fixed-seed mismatch samples (``make distributions`` on commit
-443fcc9).
+f686c0a).
 
 .. image:: ironshunt_sense_layout.png
    :width: 360
@@ -331,10 +331,10 @@ res_high_po sigma. The bias cell's own mismatch is left out, and so are the kit'
 geometric factors on each device's threshold shift (within about 3%). The same command simulates the
 channel's DC gain and ac at that corner.
 
-The parameters below come from ``make distributions`` on commit 443fcc9, which runs
+The parameters below are the table that ``make distributions`` writes into
+``runs/distributions.md`` (commit f686c0a) from the ``model_parameters.json`` of
 ``signoff sim signoff/ironshunt.toml model`` at each corner (extracted sense core, bias and filter
-schematic) and keeps its ``model_parameters.json``. The sense figures are at 0.8 V common mode
-where a common mode applies.
+schematic). The sense figures are at 0.8 V common mode where no common mode is named.
 
 .. list-table::
    :header-rows: 1
@@ -463,7 +463,7 @@ transistors' (0.001 to 0.012%). At 0, 2 and 4 pF on OUT the cutoff stayed within
 channel's f3db at every corner on commit 51f3461 (``make model-loads``, ``runs/model_loads.md``,
 not rerun since).
 
-``make distributions`` (``runs/distributions.md``, commit 443fcc9) draws 100,000 channels a
+``make distributions`` (``runs/distributions.md``, commit f686c0a) draws 100,000 channels a
 corner and common mode from the model's sensitivities and sets them beside the channel's 30
 fixed-seed mismatch samples of the same corner. The model's offset reaches 1.68 to 1.83 mV
 (|mean| + 3 sigma), 0.19 to 0.58 mV below the 30 samples, with 0.032 to 0.049% of its samples

@@ -404,3 +404,23 @@ def test_loads_table_from_a_bench_log():
         loads.rows("cutoff_mhz = 1.5\n", "tt")
     with pytest.raises(ValueError):
         loads.rows("nothing here\n", "tt")
+
+
+def test_the_datasheet_gives_the_recorded_parameter_table():
+    root = os.path.join(os.path.dirname(__file__), "..")
+    with open(os.path.join(root, "runs", "distributions.md")) as handle:
+        record = handle.read().split("## The model's parameters", 1)[1]
+    recorded = [[cell.strip() for cell in line.strip().strip("|").split("|")]
+                for line in record.splitlines() if line.startswith("| ") and not line.startswith("| Parameter ")]
+    with open(os.path.join(root, "doc", "datasheet.rst")) as handle:
+        text = handle.read()
+    table = text.split("The parameters below are the table that ``make distributions``", 1)[1]
+    table = table.split(".. list-table::", 1)[1].split("\n\n", 2)[1]
+    given = []
+    for line in table.splitlines():
+        if line.startswith("   * - "):
+            given.append([line[len("   * - "):].strip()])
+        elif line.startswith("     -"):
+            given[-1].append(line[len("     -"):].strip())
+    assert given[0] == ["Parameter", "Unit", *distributions.CORNERS]
+    assert given[1:] == recorded

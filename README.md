@@ -136,7 +136,7 @@ kit's threshold sigma for its area, with the res_high_po sigma of R against R_G 
 command simulates the channel's DC gain and ac at that corner and prints the model's figures
 beside them. It takes about a minute a corner.
 
-On commit 443fcc9 (`make distributions`, which runs the bench at each locked corner), the model's
+On commit f686c0a (`make distributions`, which runs the bench at each locked corner), the model's
 DC gain is 7.9631 to 7.9721 V/V against the channel's 7.9630 to 7.9711, a difference of 0.001 to
 0.012% (row `model_gain`, at most 0.3%). Its cutoff is within 0.011 to 0.986% of the channel's
 f3db with 2 pF on OUT (row `model_cutoff`, at most 5%), and was within 1.04% at 0, 2 and 4 pF on
@@ -146,8 +146,8 @@ the same run: its sigma is 0.55 to 0.57 mV against the samples' 0.61 to 0.67 mV.
 leaves out the bias cell's mismatch and the kit's geometric factors, and no run has told these
 apart from the draw. 100,000 draws a corner and common mode put 0.032 to 0.049% of channels outside
 +/-2.0 mV and up to 0.024% outside the gain window (`runs/distributions.md`, with
-`doc/distribution_offset.png` and `doc/distribution_gain.png`). `doc/datasheet.rst` lists the
-parameters at each corner.
+`doc/distribution_offset.png` and `doc/distribution_gain.png`). The same record ends with the
+parameters at each corner, which `doc/datasheet.rst` lists.
 
 ## Results
 
