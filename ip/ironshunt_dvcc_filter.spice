@@ -60,20 +60,20 @@ xmpc zpc DRIVEFB VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=4
 xmpck zp vcp zpc VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ copy of mpk
 xmnzdk zp vcn zpa VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 xmnzd zpa zp zpr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ diode, 32 um2, low vdsat
-xrnzd zpr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.5k, cuts the mirror mismatch
+xrnzd zpr VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.04 $ 7.9k, cuts the mirror mismatch; 1.41 um wide for its own match, 0.035 mV of offset sigma
 xmnzmk ZN vcn zna VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode
 xmnzm zna zp znr VSS sky130_fd_pr__nfet_01v8 w=32 l=1 nf=4 ad=4.64 as=5.8 pd=36.64 ps=45.8 $ sinks the mp copy
-xrnzm znr VSS VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ matched to rnzd
+xrnzm znr VSS VSS sky130_fd_pr__res_high_po_1p41 l=33.04 $ matched to rnzd
 
 * z- copy of mn, inverted by a degenerated pmos mirror
 xmnc znc ng VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=42.9 ps=85.8 $ copy of mn
 xmnck zq vcn znc VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ copy of mnk
 xmpzdk zq vcz zqa VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, on vcz
 xmpzd zqa zq zqr VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.63 $ diode, 40 um2, low vdsat
-xrpzd VDD zqr VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ 7.5k, cuts the mirror mismatch
+xrpzd VDD zqr VSS sky130_fd_pr__res_high_po_1p41 l=33.04 $ 7.9k, cuts the mirror mismatch; 1.41 um wide for its own match, 0.035 mV of offset sigma
 xmpzmk ZN vcz zqm VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ cascode, on vcz
 xmpzm zqm zq zqs VDD sky130_fd_pr__pfet_01v8 w=40 l=1 nf=4 ad=5.8 as=7.25 pd=42.9 ps=53.63 $ sources the mn copy
-xrpzm VDD zqs VSS sky130_fd_pr__res_high_po w=0.35 l=7.5 $ matched to rpzd
+xrpzm VDD zqs VSS sky130_fd_pr__res_high_po_1p41 l=33.04 $ matched to rpzd
 cwp zp VSS 10f $ wire estimate
 cwq zq VSS 10f $ wire estimate
 .ends ironshunt_dvcc_filter

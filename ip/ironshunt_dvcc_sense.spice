@@ -47,11 +47,25 @@ xmy2 dy2 Y2 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375
 xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
 xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
 
-* bleed, keeps most pair current out of the mirror
-xmbly dy1 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
-xmblx dxf vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
-xmbl2 dy2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
-xmbl3 dr vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
+* bleed, keeps most pair current out of the mirror. Each bleed is cascoded: the Y drains ride the
+* common mode, and an uncascoded bleed's output conductance, larger on the 28 uA side, turned the
+* common mode into 0.13 to 0.25 mV of offset between 0.8 and 1.1 V
+xmbly bly vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
+xmblx blx vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
+xmbl2 bl2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
+xmbl3 bl3 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
+xmcly dy1 vbc bly VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ bleed cascode, wide for a low vdsat at 1.62 v and 1.1 v cm
+xmclx dxf vbc blx VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches xmcly
+xmcl2 dy2 vbc bl2 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ bleed cascode, same density as xmcly
+xmcl3 dr vbc bl3 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches xmcl2
+
+* bleed cascode bias: each bleed gets the drop of r_q as its vsd. The IBIAS mirror current times
+* r_q rises 1.6 times from ss_cold to ff_hot, as the bleed's vdsat does (0.23 to 0.37 V)
+xmbq vbc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
+xmqb vbc vbc qa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the bleed cascodes, same density
+xrq0 VDD q1 VSS sky130_fd_pr__res_high_po_0p35 l=48.67 $ r_q, three units, 0.29 V at ss_cold and 0.43 V at ff_hot
+xrq1 q1 q2 VSS sky130_fd_pr__res_high_po_0p35 l=48.67
+xrq2 q2 qa VSS sky130_fd_pr__res_high_po_0p35 l=48.67
 
 * pair cascodes, gates ride on the tails
 xmpy vcy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
@@ -59,8 +73,8 @@ xmdy vcy vcy ty ty sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 p
 xmpx vcx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xmdx vcx vcx tx tx sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overdrive gap sets pair vds, grows with vdsat when hot
 xmcy1 pg vcy dy1 ty sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ wide for a low vdsat at cm 1.1 v
-xmcy2 d vcy dy2 ty sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ y2 cascode
-xmcr pg vcx dr tx sky130_fd_pr__nfet_01v8_lvt w=48 l=2 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 $ ref cascode
+xmcy2 d vcy dy2 ty sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ y2 cascode, wide so that both y drains sit within 40 mV and their pairs share one gds
+xmcr pg vcx dr tx sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ ref cascode, matches xmcy2
 xmcx d vcx dxf tx sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches xmcy1
 
 * pmos mirror load, low-voltage cascode

@@ -8,7 +8,7 @@ ROOT = os.path.join(os.path.dirname(__file__), "..")
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_high_po_0p35",
-    "sky130_fd_pr__res_high_po_5p73",
+    "sky130_fd_pr__res_high_po_1p41", "sky130_fd_pr__res_high_po_5p73",
     "sky130_fd_pr__cap_mim_m3_1",
 }
 MOS = {name for name in KIT_DEVICES if "fet" in name}
