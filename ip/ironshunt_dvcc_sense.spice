@@ -73,7 +73,7 @@ xmdy vcy vcy ty ty sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 p
 xmpx vcx pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA
 xmdx vcx vcx tx tx sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ overdrive gap sets pair vds, grows with vdsat when hot
 xmcy1 pg vcy dy1 ty sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ wide for a low vdsat at cm 1.1 v
-xmcy2 d vcy dy2 ty sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ y2 cascode, wide so that both y drains sit within 40 mV and their pairs share one gds
+xmcy2 d vcy dy2 ty sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ y2 cascode, wide for a low vgs, so that the y2 drain sits near the y1 drain and both pairs keep alike gds over common mode
 xmcr pg vcx dr tx sky130_fd_pr__nfet_01v8_lvt w=96 l=2 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ ref cascode, matches xmcy2
 xmcx d vcx dxf tx sky130_fd_pr__nfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.88 pd=97.16 ps=145.74 $ matches xmcy1
 
