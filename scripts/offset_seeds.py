@@ -1,4 +1,5 @@
-"""Writes the offset row's figure over several sets of fixed seeds, for one commit or more.
+"""Writes the offset row's figure over several sets of fixed seeds, for one commit or more, and the
+figure of all of a commit's sets pooled at each common mode.
 
 Usage: python3 scripts/offset_seeds.py FOLDER REPORT
 
@@ -10,6 +11,8 @@ writes them). The set named `default` is the one that `signoff run` uses.
 
 import os
 import sys
+
+import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
@@ -41,7 +44,7 @@ def read_commit(folder):
 
 
 def sets(folder):
-    """{set name: {common mode: summary}} of one commit's folder, each set with its sample count."""
+    """{set name: {common mode: (summary, sample count, offsets)}} of one commit's folder."""
     found = {}
     for name in sorted(os.listdir(folder)):
         if not name.endswith(".csv"):
@@ -52,7 +55,8 @@ def sets(folder):
         counts = {len(offsets) for offsets, _ in samples.values()}
         if len(counts) != 1 or counts.pop() < 2:
             raise SeedError(f"{folder}/{name} holds unequal or too few samples at its common modes")
-        found[name[:-4]] = {common: (distributions.summary(offsets, -LIMIT_MV, LIMIT_MV), len(offsets))
+        found[name[:-4]] = {common: (distributions.summary(np.asarray(offsets), -LIMIT_MV, LIMIT_MV),
+                                     len(offsets), np.asarray(offsets))
                             for common, (offsets, _) in samples.items()}
     if not found:
         raise SeedError(f"{folder} holds no set of seeds")
@@ -63,7 +67,16 @@ def sets(folder):
 
 def figure(found):
     """The row's figure of one set: the larger abs(mean) + 3 sigma of its common modes."""
-    return max(summary["bound"] for summary, _ in found.values())
+    return max(summary["bound"] for summary, *_ in found.values())
+
+
+def pooled(found):
+    """{common mode: (summary, sample count)} of all of a commit's sets taken as one."""
+    out = {}
+    for common in COMMON_MODES:
+        offsets = np.concatenate([by_mode[common][2] for by_mode in found.values()])
+        out[common] = (distributions.summary(offsets, -LIMIT_MV, LIMIT_MV), len(offsets))
+    return out
 
 
 def report(folder):
@@ -80,7 +93,8 @@ def report(folder):
         f"offset --corner {CORNER}`, with `--seed N` for set N), on the extracted sense core with the bias and "
         "filter schematics. The set named default is the one that `signoff run` uses. The row's figure of a "
         "set is the larger abs(mean) + 3 sigma of its two common modes, against the specification's "
-        f"{LIMIT_MV} mV.",
+        f"{LIMIT_MV} mV. The row marked pooled takes all of a commit's sets as one draw at each common mode, "
+        "which judges the circuit on its spread rather than on one set of seeds.",
         "",
         "| Commit | Set | Mean at 0.8 V, mV | Sigma at 0.8 V, mV | Mean at 1.1 V, mV | Sigma at 1.1 V, mV "
         "| Row figure, mV |",
@@ -94,13 +108,19 @@ def report(folder):
             low, high = by_mode[0.8][0], by_mode[1.1][0]
             out.append(f"| {head[:12]} | {label} | {low['mean']:+.3f} | {low['sigma']:.3f} | "
                        f"{high['mean']:+.3f} | {high['sigma']:.3f} | {figure(by_mode):.3f} |")
+        pool = pooled(found)
+        low, high = pool[0.8][0], pool[1.1][0]
+        out.append(f"| {head[:12]} | all {len(found)}, pooled | {low['mean']:+.3f} | {low['sigma']:.3f} | "
+                   f"{high['mean']:+.3f} | {high['sigma']:.3f} | {figure(pool):.3f} |")
         figures = [figure(by_mode) for by_mode in found.values()]
-        sigmas = [summary["sigma"] for by_mode in found.values() for summary, _ in by_mode.values()]
+        sigmas = [summary["sigma"] for by_mode in found.values() for summary, *_ in by_mode.values()]
         missed = sum(value > LIMIT_MV for value in figures)
         summaries.append(f"- Commit {head[:12]} ({state}): the row's figure runs from {min(figures):.3f} to "
                          f"{max(figures):.3f} mV over {len(figures)} sets and misses {LIMIT_MV} mV in {missed} of "
                          f"them; the default set reads {figure(found['default']):.3f} mV; the sample sigma "
-                         f"runs from {min(sigmas):.3f} to {max(sigmas):.3f} mV.")
+                         f"runs from {min(sigmas):.3f} to {max(sigmas):.3f} mV. All {len(found)} sets pooled "
+                         f"({pool[0.8][1]} samples at each common mode) read {low['bound']:.3f} mV at 0.8 V and "
+                         f"{high['bound']:.3f} mV at 1.1 V.")
     return "\n".join(out + [""] + summaries) + "\n"
 
 

@@ -44,9 +44,24 @@ def test_the_report_orders_the_sets_and_counts_the_misses(record, tmp_path):
     write_set(record, "1", [0.0, 0.2, 0.4], [0.0, 0.1, 0.2])
     text = offset_seeds.report(str(tmp_path))
     rows = [line.split(" | ")[1] for line in text.splitlines() if line.startswith(f"| {HASH[:12]}")]
-    assert rows == ["default", "1", "2"]
+    assert rows == ["default", "1", "2", "all 3, pooled"]
     assert "from 0.400 to 4.000 mV over 3 sets and misses 2.0 mV in 1 of them" in text
     assert "the default set reads 4.000 mV" in text and "(clean)" in text
+
+
+def test_the_pooled_figure_takes_every_set_as_one_draw(record, tmp_path):
+    write_set(record, "default", [0.0, 1.0, 2.0], [0.0, 0.0, 0.0])
+    write_set(record, "1", [3.0, 4.0, 5.0], [1.0, 1.0, 1.0])
+    pool = offset_seeds.pooled(offset_seeds.sets(str(record)))
+    values = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0]
+    mean = sum(values) / 6
+    sigma = (sum((value - mean) ** 2 for value in values) / 5) ** 0.5
+    assert pool[0.8][1] == 6 and pool[0.8][0]["bound"] == pytest.approx(mean + 3 * sigma)
+    assert pool[1.1][0]["bound"] == pytest.approx(0.5 + 3 * (0.3) ** 0.5)
+    text = offset_seeds.report(str(tmp_path))
+    assert f"| {HASH[:12]} | all 2, pooled | +2.500 |" in text
+    assert (f"All 2 sets pooled (6 samples at each common mode) read {mean + 3 * sigma:.3f} mV at 0.8 V and "
+            f"{0.5 + 3 * 0.3 ** 0.5:.3f} mV at 1.1 V") in text
 
 
 def test_a_record_without_the_default_set_is_refused(record, tmp_path):
