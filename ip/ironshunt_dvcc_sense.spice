@@ -61,11 +61,11 @@ xmcl3 dr vbc bl3 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=8.12 as=12.18 
 
 * bleed cascode bias: each bleed gets the drop of r_q as its vsd. The IBIAS mirror current times
 * r_q rises 1.6 times from ss_cold to ff_hot, as the bleed's vdsat does (0.23 to 0.37 V)
-xmbq vbc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 2 uA
+xmbq vbc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 2.3 uA
 xmqb vbc vbc qa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the bleed cascodes, same density
-xrq0 VDD q1 VSS sky130_fd_pr__res_high_po_0p35 l=48.67 $ r_q, three units, 0.29 V at ss_cold and 0.43 V at ff_hot
-xrq1 q1 q2 VSS sky130_fd_pr__res_high_po_0p35 l=48.67
-xrq2 q2 qa VSS sky130_fd_pr__res_high_po_0p35 l=48.67
+xrq0 VDD q1 VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_q, three units, 0.29 V at ss_cold and 0.43 V at ff_hot
+xrq1 q1 q2 VSS sky130_fd_pr__res_high_po_0p35 l=42.86
+xrq2 q2 qa VSS sky130_fd_pr__res_high_po_0p35 l=42.86
 
 * pair cascodes, gates ride on the tails
 xmpy vcy pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1 uA

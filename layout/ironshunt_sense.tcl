@@ -117,7 +117,7 @@ proc segment {group row x gap entries} {
 # device units: key, generator, finger width, length, fingers
 foreach spec {
   {tail n 36 6 2} {tail_dummy n 36 6 1} {b0 n 4 4 5} {b0c n 12 1 1} {mirror12 n 12 4 1}
-  {mirror6 n 6 4 1} {nb n 1.1 6 1}
+  {mirror6 n 6 4 1} {mirror14 n 13.5 4 1} {nb n 1.1 6 1}
   {tail_casc nl 30 1 2} {tail_casc_dummy nl 30 1 1} {mn nl 18 12 1} {mnc nl 15 2 1}
   {tb nl 1 2.4 1} {small_casc nl 2 1 1} {cn nl 4 2 1} {nr1 nl 3.27 12 1}
   {pair nl 23.75 5 2} {pair_dummy nl 23.75 5 1} {cy1 nl 24 1 4} {cy2 nl 24 2 4} {dy nl 1 6 1}
@@ -126,7 +126,7 @@ foreach spec {
   {lb pl 20 2 4} {la pl 14 5 1} {cc pl 25 5 5} {p8 pl 8 4 1} {p4 pl 4 4 1} {cb pl 20 4 1}
   {cp pl 32 1 1} {pr1 pl 24 4.55 1} {bcasc pl 24 1 4} {bcasc_low pl 14 1 4} {qb pl 6 1 1}
   {bleed p 21 15 1} {bleed_low p 18 15 1} {bbd p 9 15 1}
-  {bcl nl 7 8 1} {res r 5.73 42.86} {res_narrow rn 0.35 42.86} {res_q rn 0.35 48.67} {mim c 30 30}
+  {bcl nl 7 8 1} {res r 5.73 42.86} {res_narrow rn 0.35 42.86} {mim c 30 30}
 } {
   unit {*}$spec
 }
@@ -143,7 +143,7 @@ set x [segment res 0 0 1.0 {
   {res - {pgz0 pg}} {res - {pgz0 pgc}}
   {res_narrow VSS {VSS VSS}} {res_narrow - {pcs pv1}} {res_narrow - {pv2 pv1}} {res_narrow - {pcg VSS}}
   {res_narrow - {pcs VDD}} {res_narrow - {pv2 pv3}} {res_narrow - {pv4 pv3}} {res_narrow - {pv4 VSS}}
-  {res_q - {VDD q1}} {res_q - {q2 q1}} {res_q - {q2 qa}} {res_narrow VSS {VSS VSS}}
+  {res_narrow - {VDD q1}} {res_narrow - {q2 q1}} {res_narrow - {q2 qa}} {res_narrow VSS {VSS VSS}}
 }]
 segment mim 0 [expr {$x + 14}] 4.0 $mims
 
@@ -151,7 +151,7 @@ segment mim 0 [expr {$x + 14}] 4.0 $mims
 set x [segment nmos 1 0 1.0 {
   {b0 IBIAS {VSS b0 VSS b0 VSS b0}} {b0 IBIAS {VSS b0 VSS b0 VSS b0}} {b0 IBIAS {VSS b0 VSS b0 VSS b0}}
   {b0c vbnc {b0 IBIAS}} {mirror12 IBIAS {VSS pb}}
-  {mirror12 IBIAS {VSS vbpc}} {mirror12 IBIAS {VSS vbb}} {mirror12 IBIAS {VSS vbc}} {mirror6 IBIAS {VSS sd}}
+  {mirror12 IBIAS {VSS vbpc}} {mirror12 IBIAS {VSS vbb}} {mirror14 IBIAS {VSS vbc}} {mirror6 IBIAS {VSS sd}}
   {mirror6 IBIAS {VSS in}} {mirror6 IBIAS {VSS vbp}} {nb vbnc {VSS vbnc}}
 }]
 segment nmos 1 [expr {$x + 1.0}] 1.0 {
@@ -210,7 +210,7 @@ set x [segment pmos 9 0 1.0 {
 }]
 segment pmos 9 [expr {$x + 1.0}] 1.0 {{cc pgc {VDD VDD VDD VDD VDD VDD}} {cc pgc {VDD VDD VDD VDD VDD VDD}}}
 
-# bleeds, ABBA and a checkerboard, then their cascodes
+# bleeds, ABBA and a checkerboard
 set b2 {bleed_low vbb {VDD bl2}}
 set b3 {bleed_low vbb {VDD bl3}}
 segment pmos 10 0 0.5 [list $b2 $b3 $b3 $b2 $b2 $b3 $b3 $b2]
@@ -219,30 +219,30 @@ set bx {bleed vbb {VDD blx}}
 set bd {bleed VDD {VDD VDD}}
 segment pmos 11 0 0.5 [list $bd $by $bx $by $bx $by $bx $bd]
 segment pmos 12 0 0.5 [list $bd $bx $by $bx $by $bx $by $bd]
-segment pmos 13 0 1.0 {
-  {bcasc vbc {bly dy1 bly dy1 bly}} {bcasc vbc {blx dxf blx dxf blx}}
-  {bcasc_low vbc {bl2 dy2 bl2 dy2 bl2}} {bcasc_low vbc {bl3 dr bl3 dr bl3}}
-}
 
-# x and z+ sources and their cascodes, interdigitated
+# x and z+ sources and their cascodes, interdigitated, with the bleed cascodes beside them
 set pc {mpc pc {xp XS xp}}
 set pcz {mpc pc {zp OUT zp}}
 set pcd {mpc_dummy VDD {VDD VDD}}
-segment pmos 14 0 0.5 [list $pcd $pc $pcz $pcz $pc $pc $pcz $pcz $pc $pc $pcz $pcd]
+set x [segment pmos 13 0 0.5 [list $pcd $pc $pcz $pcz $pc $pc $pcz $pcz $pc $pc $pcz $pcd]]
+segment pmos 13 [expr {$x + 1.0}] 1.0 {
+  {bcasc vbc {bly dy1 bly dy1 bly}} {bcasc vbc {blx dxf blx dxf blx}}
+  {bcasc_low vbc {bl2 dy2 bl2 dy2 bl2}} {bcasc_low vbc {bl3 dr bl3 dr bl3}}
+}
 set p {mp pg {VDD xp VDD}}
 set pz {mp pg {VDD zp VDD}}
 set pd {mp_dummy VDD {VDD VDD}}
-segment pmos 15 0 0.5 [list $pd $p $pz $pz $p $p $pz $pd]
+segment pmos 14 0 0.5 [list $pd $p $pz $pz $p $p $pz $pd]
 
 # mirror load and its cascodes
 set l1 {load_casc vbpc {s1 d s1 d s1}}
 set l2 {load_casc vbpc {s2 pg s2 pg s2}}
 set lcd {load_casc_dummy VDD {VDD VDD}}
-segment pmos 16 0 0.5 [list $lcd $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $lcd]
+segment pmos 15 0 0.5 [list $lcd $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $l1 $l2 $l2 $l1 $lcd]
 set m1 {load d {VDD s1 VDD}}
 set m2 {load d {VDD s2 VDD}}
 set md {load_dummy VDD {VDD VDD}}
-segment pmos 17 0 0.5 [list $md $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 $m1 $m2 $md]
+segment pmos 16 0 0.5 [list $md $m1 $m2 $m2 $m1 $m1 $m2 $m2 $m1 $m1 $m2 $md]
 
 # terminals: row, direction, x, y from the row line, net, kind
 set rows 0
