@@ -16,6 +16,16 @@ xml1 s1 d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=3.6 nf=10 ad=1 as=1 pd=1 p
 """
 
 
+def kit_globals():
+    """The kit's file of global parameters, where its mismatch slopes are; a missing file fails."""
+    path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous",
+                        "models_global.spice")
+    if not os.path.exists(path):
+        pytest.fail(f"the kit's {path} is missing, so the slopes cannot be checked")
+    with open(path) as handle:
+        return handle.read()
+
+
 def test_probe_puts_a_source_on_each_gate_and_a_probe_on_each_resistor():
     text, devices = offset_budget.probe_cell(CELL, "ironshunt_dvcc_sense")
     assert [tag for tag, *_ in devices] == ["sense_xmy1", "sense_xr", "sense_xml1"]
@@ -43,11 +53,7 @@ def test_resistor_sigma_is_the_kits_body_and_head_terms():
 
 
 def test_resistor_mismatch_slopes_are_the_kits():
-    globals_path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous",
-                                "models_global.spice")
-    if not os.path.exists(globals_path):
-        pytest.fail(f"the kit's {globals_path} is missing, so the slopes cannot be checked")
-    text = open(globals_path).read()
+    text = kit_globals()
     for name, slope in (("sw_mm_sky130_fd_pr__res_high_po", offset_budget.BODY_SLOPE),
                         ("sw_mm_sky130_fd_pr__res_generic_po_head", offset_budget.HEAD_SLOPE)):
         match = re.search(rf"^\+\s*{name}\s*=\s*([-+0-9.eE]+)", text, re.M)
@@ -109,11 +115,7 @@ def test_budget_refuses_a_missing_or_garbled_log(lines):
 
 
 def test_pelgrom_slopes_are_the_kits():
-    globals_path = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.tech", "combined", "continuous",
-                                "models_global.spice")
-    if not os.path.exists(globals_path):
-        pytest.fail(f"the kit's {globals_path} is missing, so the slopes cannot be checked")
-    text = open(globals_path).read()
+    text = kit_globals()
     for model, slope in offset_budget.PELGROM.items():
         match = re.search(rf"^\+\s*sw_mm_vth0_{model}\s*=\s*([-+0-9.eE]+)", text, re.M)
         assert match, model
