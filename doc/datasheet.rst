@@ -93,7 +93,7 @@ They come from ``make signoff`` (``signoff run signoff/ironshunt.toml``) on the 
 README's table of results names, on the extracted sense core with the bias and filter schematics,
 30 fixed-seed mismatch samples where a row asks for them. The column of crossings gives the range
 of each row's worst figure over the seven crossings that the locked corners leave out, from
-``runs/crossings.md`` (``make crossings`` on commit 443fcc9, same cells and same extracted core); a
+``runs/crossings.md`` (``make crossings`` on commit 6410681, same cells and same extracted core); a
 figure outside the specification there is marked.
 
 .. list-table::
@@ -110,52 +110,52 @@ figure outside the specification there is marked.
      - Crossings
    * - DC gain
      - 3.75 and 33.75 mV, common mode 0.8 and 1.1 V
-     - 7.963
-     - 7.969
-     - 7.971
+     - 7.964
+     - 7.970
+     - 7.973
      - V/V
      - 7.84 to 8.16
-     - 7.928 to 7.971
+     - 7.940 to 7.973
    * - DC gain with mismatch
      - mean -/+ 3 sigma, 30 samples
-     - 7.872
-     - 7.901 to 8.018
-     - 8.030
+     - 7.883
+     - 7.906 to 8.037
+     - 8.051
      - V/V
      - 7.84 to 8.16
-     - 7.882 to 7.910 (low end)
+     - 7.892 to 7.913 (low end)
    * - Input offset, no trim
      - abs(mean) + 3 sigma, 30 samples, worst common mode
-     - 2.116
-     - 2.160
-     - 2.289
+     - 1.684
+     - 1.731
+     - 1.776
      - mV
-     - at most 2.0 (missed)
-     - 2.033 to 2.367 (missed)
+     - at most 2.0
+     - 1.630 to 1.868
    * - -3 dB bandwidth
      - 2 pF on OUT, 18.75 mV input
-     - 1.328
+     - 1.329
      - 1.535
-     - 1.715
+     - 1.714
      - MHz
      - 1.19 to 1.99
      - 1.196 to 1.998 (1.998 misses, ss, -20 C, 1.62 V, res and cap low)
    * - -3 dB bandwidth over the input range
      - 2 pF on OUT, 0, 18.75 and 37.5 mV input
      - 1.297
-     - 1.514 to 1.544
-     - 1.731
+     - 1.512 to 1.548
+     - 1.735
      - MHz
      - 1.19 to 1.99
-     - 1.192 to 1.998 (1.998 and 1.9903 miss at 18.75 and 37.5 mV, ss, -20 C, 1.62 V, res and cap low)
+     - 1.191 to 1.998 (1.998 and 1.994 miss at 18.75 and 37.5 mV, ss, -20 C, 1.62 V, res and cap low)
    * - DC CMRR
      - 0.8 to 1.1 V, every mismatch sample
-     - 66.0
+     - 82.0
      -
-     - 68.2
+     - 86.1
      - dB
      - at least 60
-     - 61.8 to 67.7
+     - 72.0 to 88.1
    * - Settling to 1%
      - 37.5 mV step, up and down
      - 0.435
@@ -163,63 +163,63 @@ figure outside the specification there is marked.
      - 0.601
      - us
      - at most 1.0
-     - 0.407 to 0.662
+     - 0.406 to 0.662
    * - Overshoot
      - 3.75 and 37.5 mV steps
      - 0
      -
-     - 0.413
+     - 0.403
      - %
      - at most 1
-     - 0.034 to 0.387
+     - 0.032 to 0.379
    * - Supply power
      - zero and full-scale input, tt only
-     - 1.066
-     - 1.169
+     - 1.070
+     - 1.173
      -
      - mW
      - at most 1.5
-     - 1.038 to 1.421
+     - 1.042 to 1.426
    * - Input noise
      - .noise, 1 kHz to 1.59 MHz, an estimate
-     - 21.7
-     - 24.0
-     - 27.6
+     - 21.5
+     - 23.9
+     - 27.4
      - uV rms
      - at most 60 (stretch)
-     - 19.0 to 31.3
+     - 18.9 to 31.1
    * - Tracking error
      - input staircase with a common-mode step, input-referred
      -
-     - 0.170
-     - 0.188
+     - 0.161
+     - 0.178
      - mV
      - at most 2.75
-     - 0.146 to 0.305
+     - 0.137 to 0.294
    * - Start-up
      - 1 us and 1 ms supply ramps, 30 mV input, to 3 mV of the settled value
-     - 6.81
-     - 8.36
-     - 11.03
+     - 6.94
+     - 8.60
+     - 11.17
      - us
      - at most 20
-     - 7.17 to 8.90
+     - 7.17 to 9.04
    * - Sense X loop margin
      - zero and full-scale input
-     - 62.5
+     - 63.0
      -
      - 68.0
      - deg
      - at least 60
-     - 63.6 to 68.4
+     - 63.6 to 68.5
    * - Sense X loop crossing
      - zero and full-scale input
-     - 1.946
-     - 2.302
-     - 3.478
+     - 1.963
+     - 2.318
+     - 3.479
      - MHz
      - at least 8 (missed)
-     - 1.821 to 2.917 (missed)
+     - 1.842 to 2.930 (missed)
    * - Filter X loop margin
      - zero and full-scale output
      - 63.2
@@ -232,41 +232,41 @@ figure outside the specification there is marked.
      - broken at DRIVE
      - 16.0
      -
-     - 27.6
+     - 27.8
      - MHz
      - at least 15
-     - 18.4 to 27.4
+     - 18.4 to 27.6
    * - Saturation headroom
      - every DVCC device meant to saturate
-     - 52.6
-     - 67.8
+     - 53.8
+     - 67.9
      -
      - mV
      - at least 50
-     - -11.2 to 61.1 (missed at four: the Y1 cascode bias source at 1.62 V and 105 C, the Y1 cascode at -20 C with res low, a mirror cascode at 1.98 V, 105 C)
+     - -11.3 to 61.2 (missed at three: the Y1 cascode bias source at 1.62 V and 105 C, ss and ff, the Y1 cascode at -20 C with res low)
    * - Z+ output resistance
      - OUT = 1.1 V, full scale
-     - 10.96
-     - 21.74
-     - 21.83
+     - 11.15
+     - 22.53
+     - 22.55
      - MOhm
      - at least 10
-     - 0.98 to 35.6 (missed at the four 1.62 V crossings)
+     - 0.98 to 37.0 (missed at the four 1.62 V crossings)
    * - Model against transistors
      - DC gain, both common modes, from the model
-     - 0.001
-     - 0.012
-     - 0.012
+     - 0.003
+     - 0.015
+     - 0.015
      - %
      - at most 0.3
      - not run
 
 Offset, gain with mismatch, CMRR, noise and power are also given by the model and its long
-distributions below. The rows that are missed (the sense loop's crossing everywhere, the offset
-with the default seeds, and the bandwidth, headroom and Z+ resistance at some crossings) stand in
-the project's list of open items with their figures and reasons. The offset row reads 1.62 to
-2.44 mV at ff_hot over six sets of seeds (``runs/offset_seeds.md``), so its figure moves by up to
-0.8 mV from one draw of 30 samples to the next.
+distributions below. The rows that are missed (the sense loop's crossing everywhere, and the
+bandwidth, headroom and Z+ resistance at some crossings) stand in the project's list of open items
+with their figures and reasons. The offset row reads 1.486 to 2.158 mV at ff_hot over six sets of
+seeds, over 2.0 mV in one of them, and the six sets pooled read 1.689 mV at 0.8 V and 1.676 mV at
+1.1 V common mode (``make offset-seeds``, ``runs/offset_seeds.md``, extracted sense core).
 
 Curves
 ------
@@ -275,7 +275,7 @@ Curves
    :width: 560
 
 Gain and phase from the shunt to OUT - REF at the three corners, 2 pF on OUT, 18.75 mV input,
-0.8 V common mode (``make datasheet-plots`` on commit 443fcc9, extracted sense core, bias and
+0.8 V common mode (``make datasheet-plots`` on commit 6410681, extracted sense core, bias and
 filter schematic).
 
 .. image:: datasheet_step.png
@@ -287,19 +287,19 @@ The full-scale step, 0 to 37.5 mV and back with 10 ns edges (same run).
    :width: 560
 
 Output error against the input, referred to the input, at 0.8 and 1.1 V common mode (same run).
-The two common modes differ by about 0.13 mV, the channel's CMRR.
+The two common modes differ by 0.013 to 0.030 mV over the input range, the channel's CMRR.
 
 .. image:: distribution_offset.png
    :width: 560
 
 Input offset at ff_hot and 1.1 V common mode, the worst place on the model: 100,000 model
 samples beside the channel's 30 fixed-seed mismatch samples (``make distributions`` on commit
-f686c0a).
+6410681).
 
 .. image:: ironshunt_sense_layout.png
    :width: 360
 
-The drawn sense core, 203.83 by 682.4 um (``make layout-png``).
+The drawn sense core, 213.94 by 697.5 um (``make layout-png``).
 
 The DVCC model
 --------------
@@ -317,22 +317,22 @@ both DVCCs. The filter's Z- current offset I_os refers to the input as R_G I_os,
 the integrator holds the Z- current at zero and X must deliver I_os into R; the filter's voltage
 offset only moves CF against OUT.
 
-The command bench ``model`` (``python3 -m model.bench``) takes every parameter from block decks
-of its own at each corner, on the same netlists as the channel: the sense cell with the
-channel's bias, OUT held at REF, alpha with the X stage unloaded at 0.8, 0.95 and 1.1 V common
-mode; beta, R_X and the Z+ current at X currents of 0, 3 and 27 uA; R_Z at OUT - REF of 0, 0.15
-and 0.3 V (the mean conductance over the swing of the gain's two points); C_Z, C_Y, the
-tracking over frequency, and the noise density from .noise. The filter cell is held at CF, and
-its X port is measured with OUT open over frequency (tracking, X impedance, Z- copy, and the
-admittance at CF). The offset sigma is from the kit's mismatch coefficients with the block's
-operating point: every DVCC MOS gets a 1 mV gate step in turn, and its shift of the offset and
-of the gain is weighed by the kit's threshold sigma for its area; R against R_G adds the kit's
-res_high_po sigma. The bias cell's own mismatch is left out, and so are the kit's small
-geometric factors on each device's threshold shift (within about 3%). The same command simulates the
-channel's DC gain and ac at that corner.
+The command bench ``model`` (``python3 -m model.bench``) takes every parameter from block decks of
+its own at each corner, on the same netlists as the channel: the sense cell with the channel's
+bias, OUT held at REF, alpha with the X stage unloaded at 0.8, 0.95 and 1.1 V common mode; beta,
+R_X and the Z+ current at X currents of 0, 3 and 27 uA; R_Z at OUT - REF of 0, 0.15 and 0.3 V (the
+mean conductance over the swing of the gain's two points); C_Z, C_Y, the tracking over frequency,
+and the noise density from .noise. The filter cell is held at CF, and its X port is measured with
+OUT open over frequency (tracking, X impedance, Z- copy, and the admittance at CF). The offset
+sigma is from the kit's mismatch coefficients with the block's operating point: every DVCC MOS
+gets a 1 mV gate step in turn, and its shift of the offset and of the gain is weighed by the kit's
+threshold sigma for its area; R against R_G adds the kit's res_high_po sigma. The bias cell's own
+mismatch and the DVCCs' own resistors are left out, and so are the kit's small geometric factors
+on each device's threshold shift (within about 3%). The same command simulates the channel's DC
+gain and ac at that corner.
 
 The parameters below are the table that ``make distributions`` writes into
-``runs/distributions.md`` (commit f686c0a) from the ``model_parameters.json`` of
+``runs/distributions.md`` (commit 6410681) from the ``model_parameters.json`` of
 ``signoff sim signoff/ironshunt.toml model`` at each corner (extracted sense core, bias and filter
 schematic). The sense figures are at 0.8 V common mode where no common mode is named.
 
@@ -346,50 +346,50 @@ schematic). The sense figures are at 0.8 V common mode where no common mode is n
      - ss_cold
      - ff_hot
    * - Sense alpha at 0.8 / 0.95 / 1.1 V
-     - 
-     - 0.99971 / 1.00001 / 1.00006
-     - 0.99971 / 0.99997 / 0.99974
-     - 0.99971 / 1.00004 / 1.00015
+     -
+     - 0.99992 / 1.00023 / 1.00035
+     - 0.99995 / 1.00027 / 1.00026
+     - 0.99990 / 1.00023 / 1.00036
    * - Sense beta, 3 to 27 uA
-     - 
+     -
      - 1.00003
      - 1.00004
      - 1.00004
    * - Sense R_X at 0 / 3 / 27 uA
      - Ohm
-     - 1.45 / 1.50 / 1.21
-     - 2.17 / 2.13 / 1.51
-     - 3.11 / 3.03 / 1.62
+     - 1.44 / 1.49 / 1.25
+     - 2.14 / 2.12 / 1.56
+     - 3.24 / 3.16 / 1.69
    * - Sense R_Z at OUT - REF of 0 / 0.15 / 0.3 V
      - MOhm
-     - 42.6 / 42.9 / 21.6
-     - 51.7 / 41.6 / 10.6
-     - 29.1 / 35.9 / 20.0
+     - 45.4 / 45.7 / 22.3
+     - 55.3 / 43.7 / 10.8
+     - 30.6 / 38.3 / 20.7
    * - Sense C_Z at OUT / C_Y at Y1
      - fF
-     - 359 / 2929
-     - 369 / 3031
-     - 352 / 2898
+     - 369 / 2921
+     - 379 / 3032
+     - 362 / 2874
    * - Sense tracking -3 dB
      - MHz
-     - 5.35
-     - 7.07
-     - 4.06
+     - 5.30
+     - 6.99
+     - 4.05
    * - Sense offset sigma, 1.1 V
      - mV
-     - 0.465
+     - 0.466
      - 0.486
      - 0.449
    * - Sense noise, white / flicker corner
      - nV/rtHz / kHz
-     - 16.42 / 2.3
-     - 15.18 / 2.3
-     - 18.41 / 2.4
+     - 16.38 / 2.3
+     - 15.14 / 2.2
+     - 18.38 / 2.3
    * - Filter alpha / beta at zero X current
-     - 
-     - 0.99806 / 0.99857
-     - 0.99885 / 0.99786
-     - 0.99801 / 0.99980
+     -
+     - 0.99806 / 0.99886
+     - 0.99885 / 0.99807
+     - 0.99801 / 0.99995
    * - Filter R_X at 0 / 3 / 27 uA
      - Ohm
      - 1186 / 1476 / 2115
@@ -397,24 +397,24 @@ schematic). The sense figures are at 0.8 V common mode where no common mode is n
      - 936 / 1080 / 1870
    * - Filter R_Z at CF of 0.8 / 1.1 V
      - MOhm
-     - 5.51 / 3.95
-     - 6.52 / 4.07
-     - 5.05 / 4.06
+     - 5.54 / 3.98
+     - 6.54 / 4.09
+     - 5.10 / 4.11
    * - Filter Z- current at zero input / sigma
      - nA
-     - -19.7 / 250
-     - -25.5 / 190
-     - -5.5 / 313
+     - -20.0 / 252
+     - -25.5 / 191
+     - -6.7 / 315
    * - Filter C_Z at CF (with the X node) / C_Y
      - fF
-     - 1441 / 50
-     - 1609 / 51
+     - 1442 / 50
+     - 1610 / 51
      - 1260 / 49
    * - Filter Z- noise, white / flicker corner
      - pA/rtHz / kHz
-     - 5.89 / 45.9
-     - 4.27 / 40.6
-     - 8.04 / 48.8
+     - 5.93 / 45.9
+     - 4.28 / 40.7
+     - 8.10 / 48.8
    * - R / R_G
      - Ohm
      - 10001.7 / 1250.22
@@ -427,24 +427,24 @@ schematic). The sense figures are at 0.8 V common mode where no common mode is n
      - 5.011
    * - Model DC gain, 0.8 / 1.1 V
      - V/V
-     - 7.9697 / 7.9721
-     - 7.9665 / 7.9638
-     - 7.9631 / 7.9663
+     - 7.9715 / 7.9746
+     - 7.9685 / 7.9682
+     - 7.9643 / 7.9677
    * - Channel DC gain, 0.8 / 1.1 V
      - V/V
-     - 7.9688 / 7.9711
-     - 7.9666 / 7.9641
-     - 7.9630 / 7.9662
+     - 7.9704 / 7.9734
+     - 7.9682 / 7.9681
+     - 7.9640 / 7.9675
    * - Model cutoff / channel f3db, 2 pF
      - MHz
-     - 1.5348 / 1.5346
-     - 1.3195 / 1.3283
-     - 1.7322 / 1.7153
+     - 1.5347 / 1.5348
+     - 1.3202 / 1.3292
+     - 1.7307 / 1.7142
    * - Model offset, mean / sigma at 1.1 V
      - mV
-     - 0.111 / 0.561
-     - 0.127 / 0.554
-     - 0.115 / 0.570
+     - -0.001 / 0.563
+     - 0.002 / 0.554
+     - 0.013 / 0.571
    * - Model input noise, 1 kHz to 1.59 MHz
      - uV
      - 23.2
@@ -452,26 +452,26 @@ schematic). The sense figures are at 0.8 V common mode where no common mode is n
      - 26.5
    * - Model gain sigma
      - %
-     - 0.347
-     - 0.454
-     - 0.258
+     - 0.337
+     - 0.438
+     - 0.252
 
 The model's gain is held to 7.84 to 8.16 V/V at every corner (project row
-``model_gain_range``, 7.963 to 7.970) and its cutoff to 5% of the channel's f3db (row
-``model_cutoff``, 0.011 to 0.986%); the locked row ``model_gain`` holds its gain to 0.3% of the
-transistors' (0.001 to 0.012%). At 0, 2 and 4 pF on OUT the cutoff stayed within 1.04% of the
+``model_gain_range``, 7.964 to 7.972) and its cutoff to 5% of the channel's f3db (row
+``model_cutoff``, 0.004 to 0.963%); the locked row ``model_gain`` holds its gain to 0.3% of the
+transistors' (0.003 to 0.015%). At 0, 2 and 4 pF on OUT the cutoff stayed within 1.04% of the
 channel's f3db at every corner on commit 51f3461 (``make model-loads``, ``runs/model_loads.md``,
 not rerun since).
 
-``make distributions`` (``runs/distributions.md``, commit f686c0a) draws 100,000 channels a
-corner and common mode from the model's sensitivities and sets them beside the channel's 30
-fixed-seed mismatch samples of the same corner. The model's offset reaches 1.68 to 1.83 mV
-(|mean| + 3 sigma), 0.19 to 0.58 mV below the 30 samples, with 0.032 to 0.049% of its samples
-outside +/-2.0 mV; its gain sigma is 1.39 to 1.50 times the samples', and 0 to 0.024% of its
-samples fall outside 7.84 to 8.16 V/V. With the earlier draw of the same 30 seeds, on the
-circuit before the present Z+ cascode bias, the model's offset lay 0.02 to 0.23 mV above the
-samples, so 30 samples do not settle which of the two is nearer. The model's noise is 20.9 to 26.5 uV, against 21.7 to 27.6 uV
-from the channel's .noise.
+``make distributions`` (``runs/distributions.md``, commit 6410681) draws 100,000 channels a corner
+and common mode from the model's sensitivities and sets them beside the channel's 30 fixed-seed
+mismatch samples of the same corner. The model's offset reaches 1.672 to 1.735 mV (abs(mean) + 3
+sigma), from 0.001 mV above to 0.042 mV below the 30 samples, with a sigma of 0.556 to 0.574 mV
+against their 0.557 to 0.562 mV, and 0.033 to 0.052% of its samples fall outside +/-2.0 mV; its
+gain sigma is 1.25 to 1.28 times the samples', and 0 to 0.016% of its samples fall outside 7.84 to
+8.16 V/V. The model leaves out the mismatch of the DVCCs' own resistors, of which the filter's Z-
+mirror degeneration is 1.4% of the offset budget's variance at ff_hot (``make offset-budget``).
+The model's noise is 20.9 to 26.5 uV, against 21.5 to 27.4 uV from the channel's .noise.
 
 Changes from the split-supply original
 --------------------------------------
@@ -508,9 +508,10 @@ fixed bias voltages. Each change below was made for the reason beside it.
        its body on its common source
      - Body effect with the bodies at VSS moved alpha by 1.4 to 1.9% over the common-mode range;
        the area sets the offset.
-   * - pfet_01v8_lvt mirror loads with cascodes and bleeding sources
+   * - pfet_01v8_lvt mirror loads with cascodes, and cascoded bleeding sources
      - pfet_01v8 diode loads do not fit at 1.62 V and 1.1 V common mode, and the bleeds keep most
-       of the pair current, and its mismatch, out of the mirror.
+       of the pair current, and its mismatch, out of the mirror. Their cascodes keep the Y
+       drains, which ride the common mode, from moving the bleed currents into an offset.
    * - Class-AB (Monticelli) X stages, copied by equal Z stages with cascodes
      - X must source and sink the 30 uA of a full-scale step with R_X of a few ohm, and the
        copies must track to 0.4% in gain.
