@@ -65,10 +65,10 @@ First review
      - major
      - The budget carries R_G sigma(I_os) at 0.12 mV (I_os at most 100 nA sigma).
      - ``offset`` bench with mismatch at both common modes (rows ``offset``, ``cmrr``). The
-       model bench prints the filter's Z- current at zero input (-25.5 to -5.5 nA, sigma 190
-       to 313 nA over the corners, above the budget's 100 nA, while the offset row is met) and
-       carries it into the model's offset as R_G I_os; the model's |mean| + 3 sigma (1.69 to
-       1.83 mV) lies 0.02 to 0.23 mV above the 30-sample rows (``runs/distributions.md``).
+       model bench prints the filter's Z- current at zero input (-25.5 to -6.7 nA, sigma 191
+       to 315 nA over the corners from its MOS, above the budget's 100 nA, while the offset row
+       is met) and carries it into the model's offset as R_G I_os; the model's abs(mean) + 3 sigma
+       (1.67 to 1.74 mV) lies within 0.042 mV of the 30-sample rows (``runs/distributions.md``).
    * - 5
      - The output-stage transconductance sets both R_X and the Z+ copy error, so their product
        fixes the copy term at sigma(dV_T) / (sqrt(2) A1) whatever the quiescent current.
@@ -174,9 +174,9 @@ on the commit that the README's table names, unless a crossing is named.
        offset is about 2 pi f_p C_d sigma(dV_T) / G1, so a load pole fast enough for 8 MHz costs
        more offset than the 2.0 mV row leaves. The product keeps the telescopic DVCC, with a
        7.3 pF capacitor from pg to ng and a lead network on pg, which lifts the crossing to 1.95
-       to 3.48 MHz with 62.5 degrees or more on the extracted sense core. f_c is still shaped by
+       to 3.48 MHz with 63.0 degrees or more on the extracted sense core. f_c is still shaped by
        this loop, and the pg gate capacitor was sized on the schematic to centre it; the
-       extracted core gives 1.328, 1.535 and 1.715 MHz, a geometric mean of 1.518 MHz against
+       extracted core gives 1.329, 1.535 and 1.714 MHz, a geometric mean of 1.518 MHz against
        the window's 1.539 MHz.
      - Row ``sense_crossing`` (in the pending list with its figure), rows ``pm_sense`` and
        ``bandwidth``, and ``make crossings`` (``runs/crossings.md``).
@@ -188,7 +188,7 @@ on the commit that the README's table names, unless a crossing is named.
      - A new filter DVCC: 60 uA degenerated pairs into one DRIVE node, a Monticelli class-AB
        stage with a 45 uA floating pair and 40 um2 output devices, indirect compensation from
        OUT into the source of the Y1 device, and seven 20 um MIM units straight on CF with no
-       lead resistor. Its loop crosses at 16.1 to 27.6 MHz with 64.0 degrees or more, the
+       lead resistor. Its loop crosses at 16.0 to 27.8 MHz with 63.2 degrees or more, the
        filter cell is 14.9 to 19.7 dB down at 10 MHz, and the channel overshoots by at most
        0.40%.
      - Rows ``filter_crossing``, ``pm_filter``, ``filter_rejection`` (block bench
@@ -203,7 +203,7 @@ on the commit that the README's table names, unless a crossing is named.
        pair tails run at about 72 uA on lower-density tail devices, and the pair drain gap comes
        from an nfet_01v8_lvt in strong inversion. The mirror cascodes are 800/1 on a replica of
        lower density, whose V_SG gap widens when hot. The least margin of either DVCC is 67.8 mV
-       at tt, 55.0 mV at ss_cold and 52.6 mV at ff_hot on the extracted sense core. At 1.62 V
+       at tt, 55.7 mV at ss_cold and 53.8 mV at ff_hot on the extracted sense core. At 1.62 V
        with res low and -20 C the Y1 cascode keeps 21.4 mV (a crossing, listed).
      - Row ``headroom`` (command bench ``headroom``, every DVCC device at 0.8 and 1.1 V common
        mode, zero and full scale), and ``make crossings``.
@@ -213,7 +213,7 @@ on the commit that the README's table names, unless a crossing is named.
        class-AB peak.
      - major
      - The cascodes are 400/4, and their gate follows a replica of them below a supply divider
-       (case 7). R_Z is 10.96 to 21.8 MOhm at the locked corners (extracted sense core). At the
+       (case 7). R_Z is 11.15 to 22.55 MOhm at the locked corners (extracted sense core). At the
        four 1.62 V crossings xmpzc saturates, but both PMOS of the Z+ stack sit near their edge
        and R_Z is 0.98 to 6.18 MOhm (crossings, listed).
      - Rows ``z_resistance`` (block bench ``sense_z`` with the channel's bias) and ``headroom``,
@@ -223,7 +223,7 @@ on the commit that the README's table names, unless a crossing is named.
        to 1.59% over the corners, and moved the mean offset.
      - major
      - The copy is drawn equal, and the loss was mended at its causes (input headroom, R_X of
-       1.2 to 4.2 Ohm, R_Z). Gain is 7.963 to 7.971 and gain with mismatch 7.872 at worst
+       1.2 to 4.2 Ohm, R_Z). Gain is 7.964 to 7.973 and gain with mismatch 7.883 at worst
        (extracted sense core).
      - Rows ``gain`` and ``gain_mismatch``, and ``tests/test_netlists.py``, which holds every X,
        Z+ and Z- copy to the size of the device that it copies.
@@ -249,6 +249,12 @@ on the commit that the README's table names, unless a crossing is named.
      - major
      - Cascode gate from a supply divider and a threshold gap, so xmpzc keeps 53.7 mV everywhere.
      - Row ``bandwidth_levels``, and ``make crossings``.
+   * - 8
+     - Offset 2.29 mV at ff_hot: narrow Z- mirror resistors and uncascoded bleeds on drains
+       riding the common mode added spread and shift.
+     - major
+     - 1.41 um resistors, cascoded bleeds, 96/2 Y2 and REF cascodes.
+     - Rows ``offset``, ``cmrr``; ``make offset-budget``, ``make offset-seeds``.
 
 Review of the changed DVCCs
 ---------------------------
@@ -285,9 +291,9 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - blocker
      - Confirmed: 10.5 mV with bled loads, 2.1 to 2.2 mV with drain cascodes. pfet_01v8 loads do
        not fit at 1.62 V and 1.1 V common mode. The product's telescopic DVCC keeps 720 um2
-       lvt loads behind cascodes, and the channel gives 2.29 mV at ff_hot on the extracted
-       sense core with the default seeds and 1.62 to 2.44 mV over six sets (pending), over the
-       1.8 mV budget, with 15% of the budget's variance in those loads (``make offset-budget``).
+       lvt loads behind cascodes, and the channel gives 1.68 to 1.78 mV at the three corners on
+       the extracted sense core with the default seeds and 1.69 mV over six sets pooled at
+       ff_hot, with 15% of the budget's variance in those loads (``make offset-budget``).
      - Row ``offset`` (30 samples at 0.8 and 1.1 V).
    * - 3
      - The uncascoded mirror A copies 2 to 8% high, 0.67 to 2.8 mV at the input.
@@ -299,7 +305,7 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - With 7.7 pF of MIM, res and cap high at 105 C give 1.15 MHz, under the 1.19 MHz floor.
      - major
      - Seven 20 um units (5.7 pF) with the channel centred on the schematic; on the
-       extracted sense core the locked corners give 1.328 to 1.715 MHz, a geometric mean of
+       extracted sense core the locked corners give 1.329 to 1.714 MHz, a geometric mean of
        1.518 MHz. The crossings of passives against transistors still spread wider than the
        window (pure R C from the kit's equations: ``passives`` block bench).
      - Row ``bandwidth`` and ``make crossings``, listed under ``crossings``.
@@ -307,14 +313,14 @@ mirrors, indirect compensation from OUT for 15 MHz, and about 7.7 pF of MIM stra
      - 15 MHz at 60 degrees is beyond the two-stage limit with 40 uA tails.
      - major
      - Indirect compensation into the Y1 source sets the crossing by g_X Cc / (C_DRIVE (C_L +
-       Cc)) rather than by Gm1, and 60 uA tails with a 45 uA floating pair give 16.1 MHz or more
-       with 64.0 degrees.
+       Cc)) rather than by Gm1, and 60 uA tails with a 45 uA floating pair give 16.0 MHz or more
+       with 63.2 degrees.
      - Rows ``filter_crossing`` and ``pm_filter``.
    * - 6
      - The X/Z+ copy mismatch and the R ratio use 1.77% of the 2% gain window at 3 sigma.
      - minor
      - The product's PMOS copies stay at 1200 um2 and the NMOS copies grew to 432 um2. Gain
-       with mismatch is 7.872 at worst (extracted sense core).
+       with mismatch is 7.883 at worst (extracted sense core).
      - Row ``gain_mismatch``.
    * - 7
      - The floating pair carries 13.3 uA against 5 uA in its replicas, so the X quiescent moves.
@@ -345,16 +351,16 @@ it; the rows below say which runs cover the rest.
      - Y1/Y2 and X/REF each ABBA over BAAB over two rows, with a dummy at each row end, each in
        a deep n-well of its own with an inner p-well ring tied to the pair's common source.
      - LVS of ``signoff run signoff/ironshunt_sense.toml``; row ``offset`` on the extracted core
-       (2.29 mV at ff_hot with the default seeds, pending).
+       (1.68 to 1.78 mV at the three corners with the default seeds).
    * - 2
      - Tails, mirror loads and the X and Z+ devices interdigitated with their partners.
      - Tails as a checkerboard over two rows, the X and Z+ sinks, PMOS sources and cascodes, the
        mirror load and its cascodes ABBA or alternating, each with dummies at the row ends.
-     - LVS; rows ``gain_mismatch`` (7.872 at worst) and ``offset``.
+     - LVS; rows ``gain_mismatch`` (7.883 at worst) and ``offset``.
    * - 3
      - R_G and R as one array of equal units with dummies, their centroids coincident.
      - Eight 5.73 by 42.86 um units in the order D R G R R G R D.
-     - Row ``core_gain`` (7.979 to 7.989); the planted faults ``rg_half_open`` (row
+     - Row ``core_gain`` (7.980 to 7.991); the planted faults ``rg_half_open`` (row
        ``function_tt`` of the channel) and ``r_unit_on_dummy_net`` (LVS).
    * - 4
      - REF as a Kelvin connection.
