@@ -184,36 +184,36 @@ script and left out, and an operating point whose bias outputs carry no current 
 that are not met, and parts not built yet, stand in `signoff/pending`.
 
 <!-- results: begin, written by scripts/results_table.py -->
-Figures of `signoff run signoff/ironshunt.toml` on commit 987c18a29cbf (2026-12-25, 8 min 21 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, and whether the DVCC model made it. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
+Figures of `signoff run signoff/ironshunt.toml` on commit 4bfb21f052ea (2026-12-25, 13 min 5 s, verdict OPEN); every figure below says in its Status whether it comes from the schematic or from the extracted layout of a drawn cell, as the netlists of that run hold them, and whether the DVCC model made it. The full table, with the least and greatest value of each row, is `build/signoff/ironshunt/spec/table.md` after that run.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| gain | at least 7.84, at most 8.16 | 7.963 | V/V | ff_hot | met on the extracted sense core, the rest on the schematic |
-| offset | at least -2, at most 2 | -2.2892 | mV | ff_hot vcm=0.8, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic |
-| offset_stretch | at least -1, at most 1 | -2.2892 | mV | ff_hot vcm=0.8, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic (stretch) |
-| bandwidth | at least 1.19, at most 1.99 | 1.3283 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
-| cmrr | at least 60 | 66.039 | dB | ss_cold sample 25 | met on the extracted sense core, the rest on the schematic |
-| settling | at most 1 | 0.6009 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
-| power | at most 1.5 | 1.1685 | mW | tt | met on the extracted sense core, the rest on the schematic |
-| model_gain | at most 0.3 | 0.0124 | % | tt | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| noise | at most 60 | 27.577 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
-| function_tt | at most 2.75 | 0.17 | mV | tt | met on the extracted sense core, the rest on the schematic |
-| function | at most 2.75 | 0.1881 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
-| startup | at most 20 | 11.032 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
-| pm_sense | at least 60 | 62.477 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
-| pm_filter | at least 60 | 63.188 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
-| model_gain_range | at least 7.84, at most 8.16 | 7.9631 | V/V | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| model_cutoff | at most 5 | 0.986 | % | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
-| gain_mismatch | at least 7.84, at most 8.16 | 7.8718 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
-| bandwidth_levels | at least 1.19, at most 1.99 | 1.2972 | MHz | ss_cold vs=0 | met on the extracted sense core, the rest on the schematic |
+| gain | at least 7.84, at most 8.16 | 7.964 | V/V | ff_hot | met on the extracted sense core, the rest on the schematic |
+| offset | at least -2, at most 2 | 1.7762 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
+| offset_stretch | at least -1, at most 1 | 1.7762 | mV | ff_hot vcm=1.1, 3sigma of 30 samples | missed on the extracted sense core, the rest on the schematic (stretch) |
+| bandwidth | at least 1.19, at most 1.99 | 1.3292 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| cmrr | at least 60 | 81.965 | dB | ss_cold sample 13 | met on the extracted sense core, the rest on the schematic |
+| settling | at most 1 | 0.6007 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| power | at most 1.5 | 1.1734 | mW | tt | met on the extracted sense core, the rest on the schematic |
+| model_gain | at most 0.3 | 0.0151 | % | tt | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| noise | at most 60 | 27.377 | uV | ff_hot | met on the extracted sense core, the rest on the schematic (stretch) |
+| function_tt | at most 2.75 | 0.1605 | mV | tt | met on the extracted sense core, the rest on the schematic |
+| function | at most 2.75 | 0.1782 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
+| startup | at most 20 | 11.167 | us | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_sense | at least 60 | 62.975 | deg | ss_cold | met on the extracted sense core, the rest on the schematic |
+| pm_filter | at least 60 | 63.194 | deg | ff_hot | met on the extracted sense core, the rest on the schematic |
+| model_gain_range | at least 7.84, at most 8.16 | 7.9643 | V/V | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| model_cutoff | at most 5 | 0.963 | % | ff_hot | met by the DVCC model, from block benches on the extracted sense core, the rest on the schematic |
+| gain_mismatch | at least 7.84, at most 8.16 | 7.8831 | V/V | ss_cold vcm=1.1, 3sigma of 30 samples | met on the extracted sense core, the rest on the schematic |
+| bandwidth_levels | at least 1.19, at most 1.99 | 1.2974 | MHz | ss_cold vs=0 | met on the extracted sense core, the rest on the schematic |
 | bias_startup | at most 20 | 1.7612 | us | ss_cold | met on the schematic |
 | bias_startup_branch | at most 1 | 0.47542 | % | ff_hot | met on the schematic |
-| overshoot | at most 1 | 0.4131 | % | ff_hot | met on the extracted sense core, the rest on the schematic |
-| sense_crossing | at least 8 | 1.9463 | MHz | ff_hot | missed on the extracted sense core, the rest on the schematic |
-| filter_crossing | at least 15 | 15.996 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
-| headroom | at least 50 | 52.55 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
-| filter_rejection | at least 10 | 14.882 | dB | ff_hot | met on the schematic |
-| z_resistance | at least 10 | 10.961 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
+| overshoot | at most 1 | 0.4027 | % | ff_hot | met on the extracted sense core, the rest on the schematic |
+| sense_crossing | at least 8 | 1.9633 | MHz | ff_hot | missed on the extracted sense core, the rest on the schematic |
+| filter_crossing | at least 15 | 16.044 | MHz | ss_cold | met on the extracted sense core, the rest on the schematic |
+| headroom | at least 50 | 53.83 | mV | ff_hot | met on the extracted sense core, the rest on the schematic |
+| filter_rejection | at least 10 | 14.861 | dB | ff_hot | met on the schematic |
+| z_resistance | at least 10 | 11.148 | MOhm | ss_cold | met on the extracted sense core, the rest on the schematic |
 <!-- results: end -->
 
 ## Layout of the sense core
