@@ -645,7 +645,7 @@ of 0.638 mV, 11% over the 0.569 mV of ``make offset-budget``, and the mean moved
 
 Fix: the Z- mirror resistors are res_high_po_1p41 units of 33.04 um (the same 7.9 kOhm, 0.03 to
 0.036 mV each); each bleed has a pfet_01v8_lvt cascode whose gate leaves the bleed the drop of
-three res_high_po_0p35 units under a 2.3 uA IBIAS mirror as its vsd, which follows the bleed's
+three res_high_po_0p35 units under an IBIAS mirror current as its vsd, which follows the bleed's
 vdsat from ss_cold to ff_hot; the Y2 and REF cascodes are 96/2. The budget at ff_hot and 1.1 V
 falls to 0.5751 mV, and the shift of the offset without mismatch between the common modes from
 0.119 to 0.143 mV to 0.013 to 0.019 mV at the locked corners and from 0.243 to 0.072 mV at ff,

@@ -47,9 +47,9 @@ xmy2 dy2 Y2 ty ty sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375
 xmr dr REF tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
 xmxf dxf XFB tx tx sky130_fd_pr__nfet_01v8_lvt w=190 l=5 nf=8 ad=27.55 as=34.4375 pd=192.32 ps=240.4 $ 950 um2 for offset
 
-* bleed, keeps most pair current out of the mirror. Each bleed is cascoded: the Y drains ride the
-* common mode, and an uncascoded bleed's output conductance, larger on the 28 uA side, turned the
-* common mode into 0.13 to 0.25 mV of offset between 0.8 and 1.1 V
+* bleed, keeps most pair current out of the mirror. Each bleed is cascoded, because the Y drains
+* ride the common mode and the two bleeds' output conductances differ with their currents, so
+* without cascodes the common mode would move their difference and with it the offset
 xmbly bly vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
 xmblx blx vbb VDD VDD sky130_fd_pr__pfet_01v8 w=126 l=15 nf=6 ad=18.27 as=24.36 pd=127.74 ps=170.32 $ 28 uA at tt, low gm for offset
 xmbl2 bl2 vbb VDD VDD sky130_fd_pr__pfet_01v8 w=72 l=15 nf=4 ad=10.44 as=15.66 pd=73.16 ps=109.74 $ 16 uA at tt, low-side bleed
@@ -59,11 +59,12 @@ xmclx dxf vbc blx VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=4 ad=13.92 as=20.8
 xmcl2 dy2 vbc bl2 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ bleed cascode, same density as xmcly
 xmcl3 dr vbc bl3 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ matches xmcl2
 
-* bleed cascode bias: each bleed gets the drop of r_q as its vsd. The IBIAS mirror current times
-* r_q rises 1.6 times from ss_cold to ff_hot, as the bleed's vdsat does (0.23 to 0.37 V)
-xmbq vbc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 2.3 uA
-xmqb vbc vbc qa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the bleed cascodes, same density
-xrq0 VDD q1 VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_q, three units, 0.29 V at ss_cold and 0.43 V at ff_hot
+* bleed cascode bias: each bleed gets about the drop of r_q as its vsd. The IBIAS mirror current
+* times r_q rises from ss_cold to ff_hot as the bleed's vdsat does, which leaves the bleeds 0.31
+* to 0.46 V against a vdsat of 0.23 to 0.37 V
+xmbq vbc IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=4 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ about 3 uA at tt
+xmqb vbc vbc qa VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ replica of the bleed cascodes
+xrq0 VDD q1 VSS sky130_fd_pr__res_high_po_0p35 l=42.86 $ r_q, three units like the other bias resistors
 xrq1 q1 q2 VSS sky130_fd_pr__res_high_po_0p35 l=42.86
 xrq2 q2 qa VSS sky130_fd_pr__res_high_po_0p35 l=42.86
 

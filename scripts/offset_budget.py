@@ -8,10 +8,10 @@ Each MOS of the channel's cells gets a voltage source in series with its gate. T
 each source by 1 mV and prints the change of the input-referred offset; times the kit's Pelgrom
 sigma of the device's threshold, that is the device's share of the offset sigma.
 
-Each poly resistor that carries current gets an ideal resistor and an ammeter in series, and a
+Each poly resistor whose two ends differ gets an ideal resistor and an ammeter in series, and a
 source that copies the voltage across it. The deck reads the resistor from those two, steps the
 ideal one by 1% of it and prints the change of the offset; times the kit's mismatch sigma of the
-resistor in percent, that is its share. The kit draws a body term (its slope over the square
+resistor in percent, that is its share. A resistor with no DC current prints zero. The kit draws a body term (its slope over the square
 root of the body's area) and a head term (its slope over the square root of the head's width);
 their weights are the body's and head's resistances at nominal sheet resistance.
 """
