@@ -126,7 +126,7 @@ figure outside the specification there is marked.
      - 7.892 to 7.913 (low end)
    * - Input offset, no trim
      - abs(mean) + 3 sigma, 30 samples, worst common mode
-     - 1.684
+     - 1.705
      - 1.731
      - 1.776
      - mV
