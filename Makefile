@@ -82,12 +82,16 @@ crossings: $(VENV)/ready
 	date +%s > $(RECORD)/ended; \
 	python3 scripts/crossings_table.py $(RECORD) runs/crossings.md
 
-# offset sigma from each DVCC device's sensitivity at ff_hot and 1.1 V common mode, outside CI
+# offset sigma from each device's sensitivity at ff_hot and 1.1 V common mode, outside CI, printed and
+# written to runs/offset_budget.md
 BUDGET_CORNER := ff_hot
 offset-budget: $(VENV)/ready
 	python3 scripts/offset_budget.py write build/offset_budget
 	signoff sim runs/offset_budget.toml sensitivity --corner $(BUDGET_CORNER) --samples 0 > build/offset_budget/sim.log 2>&1 || { cat build/offset_budget/sim.log; exit 1; }
 	python3 scripts/offset_budget.py sum build/signoff/offset_budget.sim.sensitivity/spec/sensitivity/$(BUDGET_CORNER)/run.log
+	python3 scripts/offset_budget.py record build/signoff/offset_budget.sim.sensitivity/spec/sensitivity/$(BUDGET_CORNER)/run.log \
+	  runs/offset_budget.md $$(git rev-parse HEAD) \
+	  "$$([ -z "$$(git status --porcelain | cut -c4- | grep -vx runs/offset_budget.md)" ] && echo clean || echo with local changes)"
 
 # the datasheet's curves, outside CI; each call of signoff sim empties its folder, so its data file
 # is copied out before the next one. An operating point that falls back to a transient one is

@@ -120,3 +120,22 @@ def test_pelgrom_slopes_are_the_kits():
         match = re.search(rf"^\+\s*sw_mm_vth0_{model}\s*=\s*([-+0-9.eE]+)", text, re.M)
         assert match, model
         assert slope == pytest.approx(1e3 * float(match[1]), rel=1e-6), model
+
+
+def test_the_record_lists_every_device_with_the_commit():
+    lines = ["sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 100 0.5\n",
+             "rsens filter_xrnzd sky130_fd_pr__res_high_po_1p41 1.41 33.04 -0.1\n", "devices = 2\n"]
+    text = offset_budget.record(offset_budget.budget(lines), "0123456789abcdef0123456789abcdef01234567", "clean")
+    total = math.hypot(0.5 * 5.456 / 10, 0.1 * 100 * offset_budget.resistor_sigma(1.41, 33.04))
+    assert "Commit 0123456789ab (clean)" in text
+    assert f"Offset sigma {total:.4f} mV, 3 sigma {3 * total:.4f} mV, from 2 devices." in text
+    assert "| sense_xmy1 | nfet_01v8_lvt | 100.0 um2 | +0.5000 mV/mV |" in text
+    assert "| filter_xrnzd | res_high_po_1p41 | 1.41 by 33.04 um | -0.1000 mV/% |" in text
+
+
+@pytest.mark.parametrize("commit, state", [("0123456789ab", "clean"),
+                                           ("0123456789abcdef0123456789abcdef01234567", "dirty")])
+def test_the_record_refuses_a_short_hash_or_an_unknown_state(commit, state):
+    rows = offset_budget.budget(["sens sense_xmy1 sky130_fd_pr__nfet_01v8_lvt 100 0.5\n", "devices = 1\n"])
+    with pytest.raises(offset_budget.BudgetError):
+        offset_budget.record(rows, commit, state)

@@ -297,7 +297,7 @@ that failed stands in `signoff/pending`.
 | `signoff run signoff/ironshunt_sense.toml` | Signs off the drawn sense core alone (kind analog): DRC with the kit's KLayout deck and Magic's rules, LVS, extraction, the row core_gain at every corner, and the planted layout fault. Needs `make layout` first. |
 | `make signoff` | Runs `signoff run signoff/ironshunt.toml`, every row at every corner with mismatch and with the faults that signoff plants (the run time of the last run is in the table above), and keeps the commit and run time beside its report for `scripts/results_table.py`. |
 | `signoff sim signoff/ironshunt.toml BENCH --corner tt --samples 0` | Runs one bench at one corner (tt, ss_cold or ff_hot, or a crossing with `runs/crossings.toml`) and prints each row that it feeds. Without `--samples 0` the rows with mismatch run their 30 samples. Each call empties `build/signoff/ironshunt.sim.BENCH` first. |
-| `make offset-budget` | Writes copies of the cells with a source in series with every MOS gate and an ideal resistor, an ammeter and a voltage copy in series with every poly resistor, runs `runs/offset_budget.toml` at ff_hot outside CI, and prints the offset sigma and each device's share of it, from the kit's threshold and resistor mismatch. |
+| `make offset-budget` | Writes copies of the cells with a source in series with every MOS gate and an ideal resistor, an ammeter and a voltage copy in series with every poly resistor, runs `runs/offset_budget.toml` at ff_hot outside CI, and prints the offset sigma and each device's share of it, from the kit's threshold and resistor mismatch, and writes every device's share to `runs/offset_budget.md`. |
 | `make offset-seeds` | Runs the offset bench at ff_hot outside CI with the default seeds and five other sets (`--seed 1` to `5`), on HEAD and on each commit named in `SEED_COMMITS` (each in a worktree of its own), and writes the row's figure of every set, and of all of a commit's sets pooled at each common mode, to `runs/offset_seeds.md` with `scripts/offset_seeds.py`. |
 | `make crossings` | Runs every channel bench, with the mismatch samples of its rows, and the shortest bench of each block outside CI at the seven crossings that the locked corners leave out (`runs/crossings.toml`), and writes each row as `signoff sim` judged it to `runs/crossings.md`. |
 | `make distributions` | Runs the model bench and the offset bench's 30 mismatch samples at tt, ss_cold and ff_hot outside CI, draws 100,000 channels a corner and common mode from the model, and writes `runs/distributions.md` with `doc/distribution_offset.png` and `doc/distribution_gain.png`. It fails when the model misses a limit, after writing the record. |
