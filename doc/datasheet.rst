@@ -470,7 +470,7 @@ sigma), from 0.001 mV above to 0.042 mV below the 30 samples, with a sigma of 0.
 against their 0.557 to 0.562 mV, and 0.033 to 0.052% of its samples fall outside +/-2.0 mV; its
 gain sigma is 1.25 to 1.28 times the samples', and 0 to 0.016% of its samples fall outside 7.84 to
 8.16 V/V. The model leaves out the mismatch of the DVCCs' own resistors, of which the filter's Z-
-mirror degeneration is 1.4% of the offset budget's variance at ff_hot (``make offset-budget``).
+mirror degeneration is 1.4% of the offset budget's variance at ff_hot (``make offset-budget``, ``runs/offset_budget.md``).
 The model's noise is 20.9 to 26.5 uV, against 21.5 to 27.4 uV from the channel's .noise.
 
 Changes from the split-supply original

@@ -94,7 +94,7 @@ says whether its cell was extracted or schematic.
   on commits 6410681 and 434b7d0, `runs/offset_seeds.md`). `make offset-budget` (schematic,
   ff_hot, 1.1 V common mode) puts 1 mV in series with each MOS gate and steps each poly resistor
   that carries current by 1%, and weighs each shift by the kit's mismatch sigma of that device. On
-  commit 6410681 it gives 0.575 mV sigma, so 3 sigma near 1.73 mV. Of its variance, 37.5% comes
+  commit ef323cf (`runs/offset_budget.md`) it gives 0.575 mV sigma, so 3 sigma near 1.73 mV. Of its variance, 37.5% comes
   from the sense pairs, 32.8% from the filter's 40 um2 X devices and their Z- copies, whose idle
   current rises from 4.8 uA at ss_cold to 14.5 uA at ff_hot, 15.3% from the sense mirror and 1.4%
   from the 1.41 um wide resistors of the filter's Z- mirrors. With the bleeds cascoded, the offset
