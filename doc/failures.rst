@@ -647,9 +647,23 @@ Fix: the Z- mirror resistors are res_high_po_1p41 units of 33.04 um (the same 7.
 0.036 mV each); each bleed has a pfet_01v8_lvt cascode whose gate leaves the bleed the drop of
 three res_high_po_0p35 units under an IBIAS mirror current as its vsd, which follows the bleed's
 vdsat from ss_cold to ff_hot; the Y2 and REF cascodes are 96/2. The budget at ff_hot and 1.1 V
-falls to 0.5751 mV, and the shift of the offset without mismatch between the common modes from
-0.119 to 0.143 mV to 0.013 to 0.019 mV at the locked corners and from 0.243 to 0.072 mV at ff,
-105 C, 1.62 V (schematic, gain bench with no samples). One try was left out: shorter Y2
+falls to 0.5751 mV (``runs/offset_budget.md``). The mean of the same 30 samples now moves by 0.013
+to 0.019 mV between the common modes at the locked corners (``runs/distributions.md``), and that of
+six sets pooled at ff_hot by 0.013 mV against 0.119 mV before (``runs/offset_seeds.md``). One try was left out: shorter Y2
 and REF bleeds (L of 11, 9 and 7 um at the same W/L) to match the Y1 bleed's conductance, since
 pfet_01v8's gds hardly moves with L there (0.293 against 0.291 uS at L of 9 and 15 um) and the
 shift stayed at 1.01 to 1.11 mV at OUT against 1.02 mV.
+
+Bleed cascodes: area and their bias at the crossings
+----------------------------------------------------
+
+The first drawing of the bleed cascodes gave them a row of their own, and the cell grew to 213.9
+by 729.7 um, over the 0.15 mm2 aimed at. Fix: the four cascodes sit at the end of the X and Z+
+cascode row, and r_q became three 42.86 um units like the other bias resistors, so the resistor
+row keeps its height (213.9 by 697.5 um). Sizing r_q took two tries on the schematic at the
+crossings: with r_q at 140 um of 0.35 um unit on a 12/4 IBIAS mirror, the bleeds kept 48.9 mV
+over vdsat at ff, 105 C, 1.62 V and 1.1 V common mode; with the three shorter units on a 13.6/4
+mirror, the cascode xmcly kept 49.5 mV there. Cause: at 1.62 V and 105 C the bleed (vdsat 0.37 V)
+and its cascode (0.16 V) share 0.66 V, and the res-low crossing at -20 C wants the bleed's vsd at
+least 0.32 V, which together leave about 5 mV of window for I R. Fix: a 13.5/4 mirror, which
+leaves the bleeds and cascodes 51.7 mV or more at every corner and crossing (schematic).
