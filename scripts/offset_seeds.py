@@ -55,9 +55,9 @@ def sets(folder):
         counts = {len(offsets) for offsets, _ in samples.values()}
         if len(counts) != 1 or counts.pop() < 2:
             raise SeedError(f"{folder}/{name} holds unequal or too few samples at its common modes")
-        found[name[:-4]] = {common: (distributions.summary(np.asarray(offsets), -LIMIT_MV, LIMIT_MV),
-                                     len(offsets), np.asarray(offsets))
-                            for common, (offsets, _) in samples.items()}
+        arrays = {common: np.asarray(offsets) for common, (offsets, _) in samples.items()}
+        found[name[:-4]] = {common: (distributions.summary(values, -LIMIT_MV, LIMIT_MV), len(values), values)
+                            for common, values in arrays.items()}
     if not found:
         raise SeedError(f"{folder} holds no set of seeds")
     if "default" not in found:
